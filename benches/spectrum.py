@@ -1,0 +1,164 @@
+#!/usr/bin/env python3
+"""Single-bin spectra, settling and duty cycle of ngspice waveforms."""
+import argparse
+import math
+import os
+import sys
+
+import numpy as np
+
+CARRIER_HZ = 400e6
+BASEBAND_HZ = 12.5e6
+POINTS = 16000
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_wrdata(path):
+    """Read a wrdata file written with wr_singlescale and wr_vecnames."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"no waveform file {path}")
+    with open(path) as handle:
+        header = handle.readline().split()
+        rows = []
+        for number, line in enumerate(handle, start=2):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != len(header):
+                raise MeasureError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number") from None
+    if len(header) < 2 or not rows:
+        raise MeasureError(f"{path}: no data")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: value that is not finite")
+    return {name: data[:, index] for index, name in enumerate(header)}
+
+
+def column(waves, name):
+    if name not in waves:
+        raise MeasureError(f"no column {name}; have {', '.join(waves)}")
+    return waves[name]
+
+
+def resample(time, value, start, stop, points=POINTS):
+    """Uniform samples over [start, stop), end point excluded."""
+    if stop <= start:
+        raise MeasureError("empty window")
+    if time[0] > start or time[-1] < stop:
+        raise MeasureError(f"waveform spans {time[0]:.4g} to {time[-1]:.4g} s, window {start:.4g} to {stop:.4g} s")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time is not monotonic")
+    grid = start + (stop - start) * np.arange(points) / points
+    return grid, np.interp(grid, time, value)
+
+
+def phasor(time, value, freq, start, stop, points=POINTS):
+    """Complex peak amplitude at freq, phase referred to the window start."""
+    grid, samples = resample(time, value, start, stop, points)
+    cycles = freq * (stop - start)
+    if abs(cycles - round(cycles)) > 1e-6:
+        raise MeasureError(f"{freq:.6g} Hz is not periodic in the window")
+    return 2.0 * np.mean(samples * np.exp(-2j * math.pi * freq * (grid - start)))
+
+
+def ssb_figures(time, differential, start, stop, carrier=CARRIER_HZ, baseband=BASEBAND_HZ):
+    """Wanted sideband above the carrier, image below, carrier leakage."""
+    wanted = abs(phasor(time, differential, carrier + baseband, start, stop))
+    image = abs(phasor(time, differential, carrier - baseband, start, stop))
+    leak = abs(phasor(time, differential, carrier, start, stop))
+    if wanted <= 0:
+        raise MeasureError("no wanted sideband")
+    tiny = 1e-12
+    return {
+        "ssb_mv": 1e3 * wanted,
+        "image_rejection_db": 20 * math.log10(wanted / max(image, tiny)),
+        "carrier_leakage_dbc": 20 * math.log10(max(leak, tiny) / wanted),
+    }
+
+
+def settling_time(time, value, tolerance, reference):
+    """Time after reference at which value last leaves its final value by more than tolerance."""
+    final = value[-1]
+    outside = np.nonzero(np.abs(value - final) > tolerance)[0]
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    if last + 1 >= len(time):
+        raise MeasureError("never settles inside the record")
+    return max(time[last + 1] - reference, 0.0)
+
+
+def running_mean(time, value, window, step=5e-12):
+    """Mean over a window centred on each point of a uniform grid; drops ripple at multiples of 1/window."""
+    if window <= 0:
+        return time, value
+    grid = np.arange(time[0], time[-1], step)
+    samples = np.interp(grid, time, value)
+    width = int(round(window / step))
+    if width < 1 or width >= len(grid):
+        raise MeasureError("averaging window does not fit the record")
+    sums = np.cumsum(np.concatenate([[0.0], samples]))
+    centres = grid[width - 1:] - (width - 1) * step / 2
+    return centres, (sums[width:] - sums[:-width]) / width
+
+
+def duty_cycle(time, value, level, start, stop):
+    """Share of [start, stop) that value spends above level, from interpolated crossings."""
+    grid, samples = resample(time, value, start, stop, POINTS * 4)
+    above = samples > level
+    if above.all() or not above.any():
+        raise MeasureError("no crossing in the window")
+    return float(np.mean(above))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("kind", choices=["ssb", "settle", "duty"])
+    parser.add_argument("file", help="wrdata file, relative to $SIGNOFF_DIR when set")
+    parser.add_argument("--start", type=float, default=0.0)
+    parser.add_argument("--ramp", type=float, help="settle: supply ramp time, sets the reference")
+    parser.add_argument("--stop", type=float)
+    parser.add_argument("--prefix", default="")
+    parser.add_argument("--nodes", nargs="*", default=[])
+    parser.add_argument("--tolerance", type=float, default=1e-3)
+    parser.add_argument("--average", type=float, default=0.0, help="settle: mean over this window first")
+    parser.add_argument("--level", type=float, help="default: half of $SIGNOFF_VDD")
+    args = parser.parse_args(argv)
+
+    path = os.path.join(os.environ.get("SIGNOFF_DIR", ""), args.file)
+    try:
+        waves = read_wrdata(path)
+        time = column(waves, next(iter(waves)))
+        if args.kind == "ssb":
+            differential = column(waves, "v(outp)") - column(waves, "v(outn)")
+            for name, number in ssb_figures(time, differential, args.start, args.stop).items():
+                print(f"{args.prefix}{name} = {number:.4f}")
+        elif args.kind == "settle":
+            # Time zero is where a ramp of --ramp seconds to the corner's supply reaches 1.62 V
+            reference = args.start
+            if args.ramp:
+                reference = args.ramp * min(1.0, 1.62 / float(os.environ["SIGNOFF_VDD"]))
+            for node in args.nodes:
+                grid, line = running_mean(time, column(waves, f"v({node})"), args.average)
+                settle = settling_time(grid, line, args.tolerance, reference)
+                print(f"settle_{node.split('.')[-1]}_ns = {1e9 * settle:.3f}")
+        else:
+            level = args.level if args.level is not None else float(os.environ["SIGNOFF_VDD"]) / 2
+            for node in args.nodes:
+                duty = duty_cycle(time, column(waves, f"v({node})"), level, args.start, args.stop)
+                print(f"duty_{node.split('.')[-1]}_pct = {100 * duty:.3f}")
+    except MeasureError as error:
+        print(f"measure error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

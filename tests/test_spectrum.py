@@ -1,0 +1,167 @@
+"""Known-answer tests of the spectrum, settling and duty measurements."""
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import spectrum  # noqa: E402
+
+START, STOP = 30e-9, 110e-9
+FC, FB = 400e6, 12.5e6
+
+
+def uneven_time():
+    """Simulator-like time points, denser in some places."""
+    rng = np.random.default_rng(7)
+    steps = rng.uniform(0.5e-12, 4e-12, size=60000)
+    return np.concatenate([[0.0], np.cumsum(steps)])
+
+
+def modulated(time, wanted, image, carrier, wanted_phase=0.3):
+    return (wanted * np.cos(2 * math.pi * (FC + FB) * time + wanted_phase)
+            + image * np.cos(2 * math.pi * (FC - FB) * time + 1.1)
+            + carrier * np.cos(2 * math.pi * FC * time - 0.7)
+            + 0.05)
+
+
+def test_known_sideband_image_and_carrier():
+    time = uneven_time()
+    signal = modulated(time, 0.200, 0.002, 0.2 * 10 ** (-30 / 20))
+    figures = spectrum.ssb_figures(time, signal, START, STOP)
+    assert figures["ssb_mv"] == pytest.approx(200.0, abs=0.2)
+    assert figures["image_rejection_db"] == pytest.approx(40.0, abs=0.1)
+    assert figures["carrier_leakage_dbc"] == pytest.approx(-30.0, abs=0.1)
+
+
+def test_swapped_sideband_reads_negative_rejection():
+    time = uneven_time()
+    signal = modulated(time, 0.002, 0.200, 0.0)
+    figures = spectrum.ssb_figures(time, signal, START, STOP)
+    assert figures["image_rejection_db"] == pytest.approx(-40.0, abs=0.1)
+    assert figures["ssb_mv"] == pytest.approx(2.0, abs=0.05)
+
+
+def test_amplitude_is_peak_not_rms_or_double():
+    time = uneven_time()
+    figures = spectrum.ssb_figures(time, modulated(time, 0.120, 0.0, 0.0), START, STOP)
+    assert figures["ssb_mv"] == pytest.approx(120.0, rel=0.002)
+
+
+def test_phasor_phase_follows_window_start():
+    time = uneven_time()
+    value = np.cos(2 * math.pi * FC * (time - START) + 0.5)
+    result = spectrum.phasor(time, value, FC, START, STOP)
+    assert abs(result) == pytest.approx(1.0, rel=1e-3)
+    assert np.angle(result) == pytest.approx(0.5, abs=2e-3)
+
+
+def test_window_outside_record_fails():
+    time = np.linspace(0, 50e-9, 1000)
+    with pytest.raises(spectrum.MeasureError):
+        spectrum.ssb_figures(time, np.sin(time), START, STOP)
+
+
+def test_frequency_not_periodic_in_window_fails():
+    time = uneven_time()
+    with pytest.raises(spectrum.MeasureError):
+        spectrum.phasor(time, np.sin(time), 401e6, START, STOP)
+
+
+def test_settling_time_of_exponential():
+    time = np.linspace(0, 200e-9, 200001)
+    value = 1.0 - np.exp(-time / 10e-9)
+    # 1 mV from a 1 V step is ln(1000) time constants
+    expected = 10e-9 * math.log(1000) - 5e-9
+    assert spectrum.settling_time(time, value, 1e-3, 5e-9) == pytest.approx(expected, rel=0.01)
+
+
+def test_settling_time_of_falling_line():
+    time = np.linspace(0, 200e-9, 200001)
+    value = 0.5 + 0.8 * np.exp(-time / 20e-9)
+    expected = 20e-9 * math.log(800)
+    assert spectrum.settling_time(time, value, 1e-3, 0.0) == pytest.approx(expected, rel=0.01)
+
+
+def test_duty_cycle_of_uneven_clock():
+    time = np.linspace(0, 20e-9, 400001)
+    period, high = 1.25e-9, 0.55 * 1.25e-9
+    value = np.where((time % period) < high, 1.8, 0.0)
+    assert spectrum.duty_cycle(time, value, 0.9, 2.5e-9, 17.5e-9) == pytest.approx(0.55, abs=0.002)
+    assert spectrum.duty_cycle(time, 1.8 - value, 0.9, 2.5e-9, 17.5e-9) == pytest.approx(0.45, abs=0.002)
+
+
+def write(tmp_path, text):
+    path = tmp_path / "wave.dat"
+    path.write_text(text)
+    return str(path)
+
+
+def test_reads_wrdata_columns(tmp_path):
+    path = write(tmp_path, " time v(outp) v(outn)\n 0 1 2\n 1e-9 3 4\n")
+    waves = spectrum.read_wrdata(path)
+    assert list(waves) == ["time", "v(outp)", "v(outn)"]
+    assert waves["v(outn)"][1] == 4
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(spectrum.MeasureError):
+        spectrum.read_wrdata(str(tmp_path / "none.dat"))
+
+
+def test_garbled_line_fails(tmp_path):
+    with pytest.raises(spectrum.MeasureError):
+        spectrum.read_wrdata(write(tmp_path, " time v(outp)\n 0 1\n 1e-9 x\n"))
+    with pytest.raises(spectrum.MeasureError):
+        spectrum.read_wrdata(write(tmp_path, " time v(outp)\n 0 1 5\n"))
+    with pytest.raises(spectrum.MeasureError):
+        spectrum.read_wrdata(write(tmp_path, " time v(outp)\n 0 nan\n"))
+
+
+def test_command_line_prints_figures(tmp_path, capsys):
+    time = uneven_time()[::4]
+    signal = modulated(time, 0.150, 0.0015, 0.0015)
+    rows = "\n".join(f"{t:.6e} {s / 2:.9e} {-s / 2:.9e}" for t, s in zip(time, signal))
+    path = write(tmp_path, " time v(outp) v(outn)\n" + rows + "\n")
+    assert spectrum.main(["ssb", path, "--start", str(START), "--stop", str(STOP)]) == 0
+    out = capsys.readouterr().out
+    figures = dict(line.split(" = ") for line in out.strip().splitlines())
+    assert float(figures["ssb_mv"]) == pytest.approx(150.0, abs=0.3)
+    assert float(figures["image_rejection_db"]) == pytest.approx(40.0, abs=0.2)
+
+
+def test_command_line_fails_on_missing_column(tmp_path):
+    path = write(tmp_path, " time v(outp)\n 0 1\n 1e-9 2\n")
+    assert spectrum.main(["ssb", path, "--start", "0", "--stop", "1e-9"]) == 1
+
+
+def test_settle_reference_follows_supply_ramp(tmp_path, capsys, monkeypatch):
+    time = np.linspace(0, 100e-9, 100001)
+    value = 0.6 * (1 - np.exp(-time / 5e-9))
+    rows = "\n".join(f"{t:.6e} {v:.9e}" for t, v in zip(time[::10], value[::10]))
+    path = write(tmp_path, " time v(xdut.vbp)\n" + rows + "\n")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert spectrum.main(["settle", path, "--ramp", "5e-9", "--nodes", "xdut.vbp"]) == 0
+    settle = float(capsys.readouterr().out.split(" = ")[1])
+    # 1 mV of 0.6 V is ln(600) time constants, counted from 4.5 ns
+    assert settle == pytest.approx(5 * math.log(600) - 4.5, abs=0.05)
+
+
+def test_running_mean_removes_periodic_ripple():
+    time = np.linspace(0, 100e-9, 50001)
+    value = 0.5 + 0.02 * np.sin(2 * math.pi * 400e6 * time)
+    grid, mean = spectrum.running_mean(time, value, 10e-9)
+    assert grid[0] == pytest.approx(5e-9, abs=1e-11)
+    assert np.max(np.abs(mean - 0.5)) < 1e-4
+
+
+def test_settling_of_rippled_line_after_averaging():
+    time = np.linspace(0, 200e-9, 400001)
+    value = 0.6 - 0.1 * np.exp(-time / 8e-9) + 0.01 * np.sin(2 * math.pi * 400e6 * time)
+    assert spectrum.settling_time(time, value, 1e-3, 0.0) > 190e-9
+    grid, mean = spectrum.running_mean(time, value, 10e-9)
+    # A centred 10 ns mean of an 8 ns exponential reads sinh(x)/x = 1.066 times its value
+    settle = spectrum.settling_time(grid, mean, 1e-3, 0.0)
+    assert settle == pytest.approx(8e-9 * math.log(100 * 1.066), abs=0.3e-9)

@@ -1,0 +1,67 @@
+# I/Q quadrature modulator
+
+A coil-free I/Q quadrature modulator for the sub-GHz transmitter of a SKY130 wireless microcontroller.
+Two 7-bit offset-binary baseband streams, taken at 100 MS/s, become a single-sideband carrier at
+400 MHz plus the baseband frequency, which drives the PA-driver input (0.5 pF per side).
+
+The design carries the digital double-balanced mixer of the GaAs original into CMOS. Each current-steering
+DAC gives c(t) and -c(t) as two node voltages on res_high_po loads. Transmission-gate commutators, driven
+by a divide-by-two quadrature LO, switch those voltages through equal sum resistors onto a low-pass
+node, and a bootstrapped source follower drives the load. There is no coil, Gilbert cell or baseband
+amplifier, so the conversion gain is set by resistor ratios and the LO waveform.
+
+```
+ I[6:0] ─┐                 ┌─ iq_dac (I) ── DAC_IP/IN ─┐
+ Q[6:0] ─┤ iqmod_logic ────┤                           ├─ mixer_core ── SUMP/SUMN ── out_buffer ── OUTP/OUTN
+ DCLK  ──┘  (decoder,      └─ iq_dac (Q) ── DAC_QP/QN ─┘   (lo_driver ×4,                           (0.5 pF each)
+             22 flops)                                       switch_quad)
+ CLK/CLKB ── quad_divider ── LO_I, LO_IB, LO_Q, LO_QB ──────────┘
+ IREF ────── bias ── VBP, VBPC (DACs), VBO, VBN (buffer)
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Getting started
+
+The machine needs ngspice, xschem, Yosys (with read_slang), Icarus Verilog, Magic, netgen, the SKY130
+kit under `$PDK_ROOT`, and the project's sign-off command `signoff`. The last line that `signoff run`
+prints is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
+failed stands on the pending list, `signoff/pending`.
+
+Two commands do the work:
+
+```
+make        # netlists, logic synthesis, then the typical whole-circuit bench (ssb at tt)
+make test   # unit tests, then signoff run on signoff/iqmod.toml with the pending list
+```
+
+`.ci/run` installs the Python packages and calls `make test`.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V |
+| CLK, CLKB | input | complementary 800 MHz CMOS clock, 50 ± 0.25% duty cycle at the crossing |
+| DCLK | input | 100 MHz DAC clock, codes are taken on its rising edge |
+| RST_N | input | resets the switch registers to mid-scale (64) |
+| I0 to I6, Q0 to Q6 | input | offset-binary codes, c(t) = (2·code - 127)/127 of full scale |
+| IREF | input | 20 µA into the pin |
+| OUTP, OUTN | output | differential single-sideband output, 0.5 pF per side |
+
+The output is Re{(I + jQ)·e^(jωt)}, so I = cos and Q = sin put the wanted sideband at 412.5 MHz.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `xschem/` | leaf cells: quad_divider, lo_driver, iq_dac, switch_quad, out_buffer, bias |
+| `spice/` | hand-written levels above them: mixer_core and the top, iqmod |
+| `rtl/`, `tb/` | iqmod_logic in SystemVerilog and its self-checking Icarus testbench |
+| `benches/` | ngspice decks and the measurement scripts that read their waveforms |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `scripts/` | logic synthesis, gate-netlist conversion and the recorded sweeps |
+| `tests/` | unit tests of the measurement code, and planted faults in `tests/faults/` |
+| `doc/` | design review, design notes and recorded runs |
