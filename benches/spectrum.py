@@ -109,13 +109,29 @@ def running_mean(time, value, window, step=5e-12):
     return centres, (sums[width:] - sums[:-width]) / width
 
 
+def crossings(time, value, level, rising):
+    """Interpolated times at which value crosses level in one direction."""
+    above = value > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    index = index[above[index + 1] == rising]
+    fraction = (level - value[index]) / (value[index + 1] - value[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
 def duty_cycle(time, value, level, start, stop):
-    """Share of [start, stop) that value spends above level, from interpolated crossings."""
-    grid, samples = resample(time, value, start, stop, POINTS * 4)
-    above = samples > level
-    if above.all() or not above.any():
-        raise MeasureError("no crossing in the window")
-    return float(np.mean(above))
+    """Mean high time over mean period, from interpolated crossings inside [start, stop)."""
+    inside = (time >= start) & (time < stop)
+    rises = crossings(time[inside], value[inside], level, True)
+    falls = crossings(time[inside], value[inside], level, False)
+    if len(rises) < 2 or len(falls) < 1:
+        raise MeasureError("fewer than two periods in the window")
+    falls = falls[falls > rises[0]]
+    count = min(len(falls), len(rises) - 1)
+    if count < 1:
+        raise MeasureError("no whole period in the window")
+    high = falls[:count] - rises[:count]
+    period = (rises[count] - rises[0]) / count
+    return float(np.mean(high) / period)
 
 
 def main(argv=None):

@@ -4,8 +4,8 @@
 .include spice/iqmod.spice
 .include benches/tone.inc
 
-* Device bypass cuts the run time by a third. Against a 10 ps run without it, the tt figures
-* moved by less than 0.4% in amplitude and 0.3 dB in image and carrier.
+* Device bypass cuts the run time by a third. Against runs without it (10 ps at tt, and the worst
+* ss_cold mismatch sample) the figures moved by less than 0.4% in amplitude and 0.3 dB.
 .option bypass=1
 
 * DCLK rises 312.5 ps after a CLK rising edge, midway between CLK edges

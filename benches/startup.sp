@@ -4,9 +4,9 @@
 .include spice/iqmod.spice
 .include benches/tone.inc
 
-* Device bypass cuts the run time by a third. Against a 10 ps run without it, the tt figures
-* moved by less than 0.4% in amplitude and 0.3 dB in image and carrier.
-.option bypass=1
+* Keep device bypass off here. With it, the bias lines wander by 1 to 2 mV between code slots and
+* never meet the 1 mV settling test.
+.option bypass=0
 
 * DCLK rises 312.5 ps after a CLK rising edge, midway between CLK edges
 .param dclk_delay=0.3125n

@@ -32,6 +32,26 @@ Oversized VBN pull-up
    At W = 20 µm it loaded the VBO detector node, delayed the release and made both lines overshoot. It is
    back to W = 10 µm.
 
+VBO and VBN too slow behind the larger buffer
+   Once out_buffer grew to 36 VBO and 60 VBN units a side, one 20 µA definition unit drove 2 to 2.5 pF
+   of gate, and the lines took 67 to 116 ns to settle in the startup bench. VBO now has two parallel
+   definition units and VBN three, which keep the voltages and divide the time constants.
+
+VBO detector released early
+   The narrow sense pfet carried about 30% more current per micrometre than the definition unit, so the
+   detector let go at 0.70 of the final current, about 80 mV above the final VBO. The sense pfet is now
+   1.1 µm wide and the threshold nfet 1/2 µm, which gives a release at 0.83 to 0.88 over the corners.
+
+VBN had no detector of its own
+   It was pulled up only from the VBO detector and then slewed on 20 µA. It now has its own nfet-sense
+   detector driving a pfet pull-up. A first version with a 0.5 µm sense device stuck on, because the
+   ratio of a narrow nfet to the pfet threshold drifts by about 10% over the corners. Unit-width,
+   long-channel sense and threshold devices hold the ratio within about 1%.
+
+VBN overshoot
+   The early pull-up at W = 10 µm, with its slow gate, overshot VBN by 30 to 40 mV. It is now W = 5 µm
+   behind a stronger second mirror stage.
+
 quad_divider, lo_driver and switch_quad
 ---------------------------------------
 
@@ -62,6 +82,30 @@ Overshoot with wide followers
    charge out of C_sum, R_S/2 refills it while the output rises, and the returning charge lifts the gate
    past its final value. A follower of 80/0.4 µm brought the overshoot to 3.8 to 5.9%.
 
+Buffer gain too low for the ff_hot sideband
+   At 0.5 mA a side the buffer's gain at 412.5 MHz was 0.76 at tt and 0.67 at ff_hot, and the whole
+   circuit gave 104.6 mV of wanted sideband at ff_hot against the 120 mV row. The follower's gate-source
+   capacitance divides with the load, and its gm/I_D is low at 0.28 mA and 85 °C. The buffer now takes
+   about 0.95 mA a side (100/0.35 µm follower, 36-unit source), which gives a gain of 0.88 at tt and
+   0.82 at ff_hot and a worst sideband of 134 mV. The 0.9 target of the buffer alone is still missed at
+   tt and ff_hot and is on the pending list.
+
+Bootstrap starved by a triode sink
+   With the real bias the sink sat at 0.18 V against a saturation voltage of 0.23 V and carried
+   0.41 mA instead of 0.5 mA, which left the bootstrap follower 0.15 mA. The sink is now sized for its
+   measured current (60 units), which gives 0.30 to 0.33 mA in the bootstrap follower.
+
+Ringing from a negative input conductance
+   More follower gm raised the overshoot to 13 to 17%. The bootstrapped follower shows about -160 µS at
+   its gate at 412.5 MHz, which rings with the 1.7 kOhm sum resistance and C_sum. A 10 kOhm and 60 fF
+   series RC from each input to VSS damps it for about 18 fF of input capacitance.
+
+Sum pole low with the real buffer input
+   The buffer's input capacitance (44 to 79 fF) and the parasitic capacitance of the 5.73 µm R_S bodies
+   put about 120 fF on each sum node, and the pole fell to 760 to 800 MHz. C_sum was cut from two
+   3.6 µm to two 2.0 µm MIM units a side, which gives 838 to 851 MHz. R_S stays 5.73 µm wide for its
+   matching, so the MIM is no longer the main part of the sum capacitance.
+
 Whole circuit and benches
 -------------------------
 
@@ -70,6 +114,17 @@ Whole-circuit time step
    against a 10 ps reference run at tt. The error comes from the coarse steps around the commutator
    edges. A 20 ps maximum step agrees with the reference within 0.4% in amplitude and 0.3 dB in image and
    carrier. KLU and device bypass, which change the result by less than that, cut the run time.
+
+Device bypass distorts small signals
+   With device bypass on, the buffer bench's 20 mV step rang at 0.5 GHz and read three times the
+   overshoot of an exact run, and the bias lines in the startup bench wandered by 1 to 2 mV from one
+   code slot to the next. Bypass is off in the buffer and startup benches. It stays on in the ssb
+   record, where a 10 ps run without it gave the same figures (see the entry above).
+
+Bench duty cycle read on a grid locked to the clock
+   The first duty-cycle measurement counted samples on a 1.25 ps grid, which holds exactly 1000 samples
+   per CLK period, so its quantisation error did not average out and 49.75% read 49.70%. It now takes
+   interpolated crossings.
 
 Bias lines never settled to 1 mV with the tone running
    The bias lines carry LO and code ripple of a few millivolts, so a plain 1 mV settling test never

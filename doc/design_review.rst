@@ -31,7 +31,8 @@ First review
      - Serious
      - CLK is specified at 50 ± 0.25% at the crossing. Bench pulse widths are half the period less one
        edge, and the ``ssb`` bench prints the mid-swing duty of its own CLK (duty_clk_pct).
-     - ``ssb`` duty_clk_pct; the recorded ``make duty`` run at 49.75% and 50.25%.
+     - Row bench_clock_duty on ``ssb`` duty_clk_pct; the recorded ``make duty`` runs at 49.75% and
+       50.25% at tt and ss_cold.
    * - R3
      - A model whose V_LSB is read on the loaded DAC node is about 2 dB low, and it had no k_sw term.
      - Serious
@@ -43,14 +44,15 @@ First review
        cascode leave saturation.
      - Serious
      - pfet_01v8_lvt switch pairs, sized so that VDD - V_SG(switch) covers the stack at ss_cold.
-     - ``dac_op`` bench (saturation margins) at ss_cold; ``ssb`` carrier_leakage_dbc at ss_cold.
+     - Rows dac_source_headroom and dac_cascode_headroom on the ``dac_op`` bench at every corner;
+       ``ssb`` carrier_leakage_dbc at ss_cold.
    * - R5
      - The sum node swings 0.06 to 0.36 V per side, so a small bootstrap current limits the falling slew
        at the output and costs up to 1.6 dB.
      - Serious
      - At least 0.2 mA of each side's 0.5 mA flows in the bootstrap follower, and its sink keeps 0.1 V at
        the trough at ss_cold.
-     - ``ssb`` ssb_mv at ss_cold; ``buffer`` bench g_buf and sink_vds_min_mv.
+     - ``ssb`` ssb_mv at every corner; ``buffer`` bench g_buf, boot_ma and sink_vds_min_mv.
    * - R6
      - A step applied ahead of the R_S/2·C_sum pole hides a 37% follower overshoot.
      - Serious
@@ -62,7 +64,8 @@ First review
        supply ramp.
      - Serious
      - A start-up pull-down in bias releases once the mirror conducts.
-     - ``startup`` ssb_mv (function_tt, function) and its settle_* figures; ``bias_start`` bench.
+     - ``startup`` ssb_mv (function_tt, function) and rows bias_settle_vbp, _vbpc, _vbo and _vbn on its
+       settle_* figures at every corner; the ``bias_start`` bench.
    * - R8
      - The CI time rested on an estimated run cost.
      - Serious
@@ -75,12 +78,13 @@ First review
      - Minor
      - The NMOS alone is sized for R_on at most (R_L + R_S)/5 at 0.44 V and ss_cold, and the PMOS is
        minimum size.
-     - ``switch_ron`` bench; ``ssb`` at ss_cold.
+     - Row switch_ron on the ``switch_ron`` bench at every corner; ``ssb`` at ss_cold.
    * - R10
      - The sum-node pole window was narrower than the kit's RC spread.
      - Minor
      - A window of 0.72 to 1.35 GHz, with each corner's |H_p| in the gain chain.
-     - ``switch_ron`` sum_pole_mhz at each corner; later the model's f_p.
+     - Row sum_pole on the ``switch_ron`` bench, with the output buffer as load, at every corner;
+       later the model's f_p.
    * - R11
      - The head resistance of res_high_po carries 6.3%/√w of mismatch, so a narrow R_L pair alone
        breaks the offset budget.
@@ -122,4 +126,5 @@ Second review
      - Serious
      - The reconstruction pole is designed for 100 to 165 MHz over the corners, which restores about
        -47 dBc. The DCLK phase is a parameter of the whole-circuit benches.
-     - ``dac_op`` pole at each corner; the recorded ``make dclk-phase`` sweep.
+     - Row reconstruction_pole on the ``dac_op`` bench at every corner; the recorded
+       ``make dclk-phase`` sweep at tt. The locked ``ssb`` bench keeps one DCLK phase.

@@ -85,12 +85,27 @@ def test_settling_time_of_falling_line():
     assert spectrum.settling_time(time, value, 1e-3, 0.0) == pytest.approx(expected, rel=0.01)
 
 
+def trapezoid_clock(time, period, duty, edge):
+    """A clock with linear edges whose mid-swing high time is duty times the period."""
+    phase = (time % period) / period
+    rise, high = edge / period, duty
+    level = np.clip(np.minimum((phase + rise / 2) / rise, (high + rise / 2 - phase) / rise), 0, 1)
+    return 1.8 * np.where(phase > 1 - rise / 2, (phase - 1 + rise / 2) / rise, level)
+
+
 def test_duty_cycle_of_uneven_clock():
-    time = np.linspace(0, 20e-9, 400001)
-    period, high = 1.25e-9, 0.55 * 1.25e-9
-    value = np.where((time % period) < high, 1.8, 0.0)
-    assert spectrum.duty_cycle(time, value, 0.9, 2.5e-9, 17.5e-9) == pytest.approx(0.55, abs=0.002)
-    assert spectrum.duty_cycle(time, 1.8 - value, 0.9, 2.5e-9, 17.5e-9) == pytest.approx(0.45, abs=0.002)
+    time = np.sort(np.random.default_rng(3).uniform(0, 100e-9, 300000))
+    for duty in (0.4975, 0.5, 0.5025):
+        value = trapezoid_clock(time, 1.25e-9, duty, 50e-12)
+        measured = spectrum.duty_cycle(time, value, 0.9, 20e-9, 100e-9)
+        assert measured == pytest.approx(duty, abs=0.0001)
+        assert spectrum.duty_cycle(time, 1.8 - value, 0.9, 20e-9, 100e-9) == pytest.approx(1 - duty, abs=0.0001)
+
+
+def test_duty_cycle_needs_whole_periods():
+    time = np.linspace(0, 2e-9, 2001)
+    with pytest.raises(spectrum.MeasureError):
+        spectrum.duty_cycle(time, trapezoid_clock(time, 1.25e-9, 0.5, 50e-12), 0.9, 0.1e-9, 1.2e-9)
 
 
 def write(tmp_path, text):

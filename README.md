@@ -21,7 +21,27 @@ amplifier, so the conversion gain is set by resistor ratios and the LO waveform.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic netlists in ngspice (no block is drawn yet) and was made
+by `make test`, which runs `signoff run signoff/iqmod.toml`. Rows with samples hold at every corner
+(tt, ss_cold and ff_hot) and in each of 8 fixed-seed mismatch samples at each corner. The worst value
+is given, with where it fell.
+
+| Row | Limit | Worst value | Where | Status |
+|---|---|---|---|---|
+| Wanted sideband from power-up, tt (function_tt) | at least 120 mV | 160.9 mV | tt | met |
+| Wanted sideband from power-up (function) | at least 120 mV | 140.2 mV | ff_hot | met |
+| Image rejection before trim | at least 30 dB | 33.4 dB | ss_cold, sample 4 | met |
+| Carrier leakage before trim | at most -30 dBc | -41.3 dBc | ss_cold, sample 4 | met |
+| Single-sideband output, 0.5 pF per side | at least 120 mV | 134.1 mV | ff_hot, sample 6 | met |
+| Supply current, tt, 1.8 V, 27 °C | at most 4.0 mA | 3.12 mA | tt | met |
+| Output buffer step overshoot | at most 10% | 2.7% | ff_hot | met |
+| Logic bench failures, unknown outputs after reset | 0 | 0, 0 | RTL and gate netlist | met |
+| Carrier leakage after trim (stretch) | at most -40 dBc | -52.6 dBc | ss_cold, sample 1 | met |
+| EVM, model agreement, logic slack and routing | | not built yet | | pending |
+
+The pending list, `signoff/pending`, names everything that is not built yet: the real-number model and
+its rows, the logic's place-and-route flow, the mixer_core layout, the datasheet and three planted
+faults. `make test` ends with `SIGNOFF OPEN` for that reason.
 
 ## Getting started
 
