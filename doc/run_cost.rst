@@ -4,7 +4,8 @@ Run cost
 Every whole-circuit bench simulates the transistor netlist of the whole modulator, with the logic as
 the kit's standard cells, about 1,000 MOS devices in all. A record ends at settling plus exactly 80 ns:
 the ``ssb`` bench runs to 100 ns and the ``startup`` bench to 160 ns, and ``trim`` runs the ``ssb``
-record three times. Each run uses one ngspice thread, KLU, device bypass and a 20 ps maximum step.
+record three times. Each run uses one ngspice thread, KLU and a 20 ps maximum step. Device bypass is on in
+the ``ssb`` record and off in the ``startup`` record, where it disturbs the bias-line settling figures.
 
 Cost of one run
 ---------------
@@ -22,29 +23,30 @@ runs inside the whole ``signoff run`` on 8 cores, where eight runs share the mac
      - ff_hot, alone (CPU s)
      - In the whole run, per run (wall s)
    * - ssb
-     - 152
-     - 156
-     - 169
-     - 166 to 203
+     - 166
+     - 165
+     - 185
+     - 149 to 180
    * - startup
-     - 227
-     - 239
-     - 267
-     - 288 to 328
+     - 310
+     - 305
+     - 328
+     - 281 to 312
    * - trim (three ssb records)
-     - 502
+     - 502 (an earlier netlist)
      - not run alone
      - not run alone
-     - 446 to 496
-   * - buffer
-     - 9
-     - 8
-     - 8
-     - under 10
+     - 492 to 561
+   * - buffer, dac_op, divider, lo_edges, switch_ron together
+     - 80
+     - 80
+     - 80
+     - under 40 each
 
-The startup bench at ff_hot takes 267 CPU seconds, which is over the target of 4 CPU minutes a run.
-Its 160 ns record is fixed by the bench definition, and a larger step moved the wanted sideband by 2%
-(see the design notes), so the overrun is recorded here rather than traded for accuracy.
+The startup bench takes 305 to 328 CPU seconds, which is over the target of 4 CPU minutes a run. Its
+160 ns record is fixed by the bench definition, a larger step moved the wanted sideband by 2%, and
+device bypass spoils its settling figures (see the design notes), so the overrun is recorded here
+rather than traded for accuracy. The ssb record stays under the target at every corner.
 
 Runs of a whole sign-off
 ------------------------
@@ -55,26 +57,26 @@ Runs of a whole sign-off
    * - Bench
      - Runs
      - CPU s, from the table
-   * - ssb, 8 samples at three corners and the nominal tt run for supply_current
+   * - ssb, 8 samples at three corners and the nominal tt run
      - 25
-     - 4,100
+     - 4,300
    * - startup, nominal at three corners
      - 3
-     - 730
+     - 940
    * - trim, 2 samples at three corners, three records each
      - 18
-     - 3,000
+     - 3,100
    * - the LO-swap fault, startup at tt
      - 1
-     - 230
-   * - buffer and logic_sim
-     - 4
-     - 30
+     - 310
+   * - block benches at three corners, and logic_sim
+     - 16
+     - 250
    * - Total
-     - 51
-     - 8,090
+     - 63
+     - 8,900
 
-On 8 cores that projects to about 17 minutes. The measured ``make test`` on this machine, with the unit
-tests and the logic bench, took 1,445 s of wall time (24 minutes) and 8,039 CPU seconds. The difference
-from the projection is the load of eight simultaneous runs and the last wave of runs, which leaves
-cores idle.
+On 8 cores that projects to about 19 minutes. The measured ``make test`` on this machine, with the
+unit tests and the logic bench, took 1,492 s of wall time (25 minutes) and 8,500 CPU seconds. The
+difference from the projection is the load of eight simultaneous runs and the last wave of runs, which
+leaves cores idle.

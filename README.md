@@ -28,20 +28,38 @@ is given, with where it fell.
 
 | Row | Limit | Worst value | Where | Status |
 |---|---|---|---|---|
-| Wanted sideband from power-up, tt (function_tt) | at least 120 mV | 160.9 mV | tt | met |
-| Wanted sideband from power-up (function) | at least 120 mV | 140.2 mV | ff_hot | met |
-| Image rejection before trim | at least 30 dB | 33.4 dB | ss_cold, sample 4 | met |
-| Carrier leakage before trim | at most -30 dBc | -41.3 dBc | ss_cold, sample 4 | met |
-| Single-sideband output, 0.5 pF per side | at least 120 mV | 134.1 mV | ff_hot, sample 6 | met |
-| Supply current, tt, 1.8 V, 27 °C | at most 4.0 mA | 3.12 mA | tt | met |
+| Wanted sideband from power-up, tt (function_tt) | at least 120 mV | 160.8 mV | tt | met |
+| Wanted sideband from power-up (function) | at least 120 mV | 139.9 mV | ff_hot | met |
+| Image rejection before trim | at least 30 dB | 33.1 dB | ss_cold, sample 3 | met |
+| Carrier leakage before trim | at most -30 dBc | -41.2 dBc | ss_cold, sample 4 | met |
+| Single-sideband output, 0.5 pF per side | at least 120 mV | 135.5 mV | ff_hot, sample 6 | met |
+| Supply current, tt, 1.8 V, 27 °C | at most 4.0 mA | 3.17 mA | tt | met |
 | Output buffer step overshoot | at most 10% | 2.7% | ff_hot | met |
 | Logic bench failures, unknown outputs after reset | 0 | 0, 0 | RTL and gate netlist | met |
-| Carrier leakage after trim (stretch) | at most -40 dBc | -52.6 dBc | ss_cold, sample 1 | met |
+| Carrier leakage after trim (stretch) | at most -40 dBc | -53.2 dBc | ss_cold, sample 1 | met |
 | EVM, model agreement, logic slack and routing | | not built yet | | pending |
 
+The configuration adds rows for the block targets that these rows rest on. They run at the three
+corners without mismatch.
+
+| Block row | Limit | Worst value | Where | Status |
+|---|---|---|---|---|
+| DAC reconstruction pole | 100 to 165 MHz | 102.7 to 160.0 MHz | ss_cold, ff_hot | met |
+| DAC source and cascode saturation margin | at least 0 mV | 134 mV, 146 mV | ss_cold | met |
+| Bias lines within 1 mV after VDD reaches 1.62 V | at most 50 ns | 43.7 ns (VBN) | ff_hot | met |
+| Divider toggles on a 1.2 GHz clock | toggles | toggles | every corner | met |
+| LO edges at the TG gates, 10 to 90% | at most 60 ps | 45.2 ps | ss_cold | met |
+| Commutator on-resistance at 0.44 V | at most 800 Ohm | 597 Ohm | ss_cold | met |
+| Sum-node pole with the buffer as load | 0.72 to 1.35 GHz | 838 to 851 MHz | ss_cold, ff_hot | met |
+| Output buffer gain at 412.5 MHz | at least 0.9 | 0.823 | ff_hot | pending |
+| Mid-swing duty cycle of the bench's CLK | 50 ± 0.05% | 50.001% | tt | met |
+
 The pending list, `signoff/pending`, names everything that is not built yet: the real-number model and
-its rows, the logic's place-and-route flow, the mixer_core layout, the datasheet and three planted
-faults. `make test` ends with `SIGNOFF OPEN` for that reason.
+its rows, the logic's place-and-route flow, the sideband-select input, the mixer_core layout with its
+extracted benches, the datasheet and three planted faults. It also holds the buffer gain, which misses
+its block target while the whole-circuit rows hold. `make test` ends with `SIGNOFF OPEN` for that
+reason. The documents in `doc/` give the Design review, the Design notes and the Run cost of each
+bench, and `doc/records/` keeps what the recorded sweeps `make duty` and `make dclk-phase` printed.
 
 ## Getting started
 
