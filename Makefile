@@ -10,11 +10,11 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 LOGIC := build/logic/iqmod_logic.spice build/logic/iqmod_logic.v
 CONFIG := signoff/iqmod.toml
 
-.PHONY: all build netlist logic typical test unit signoff duty dclk-phase cost clean
+.PHONY: all build netlist logic typical test unit signoff duty dclk-phase crossed mismatch cost clean
 
 all: build typical
 
-build: netlist logic benches/tone.inc
+build: netlist logic benches/tone.inc layout
 
 netlist: $(NETLISTS)
 
@@ -42,6 +42,22 @@ build/logic/iqmod_logic.spice: build/logic/iqmod_logic.json scripts/logic_spice.
 benches/tone.inc: benches/codes.py
 	$(PYTHON) benches/codes.py $@
 
+# Mixer core layout, and the schematic that LVS matches it against
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: layout
+layout: build/layout/mixer_core.gds build/netlist/mixer_core.spice
+
+# Magic keeps going after a script error, so the log must end with the written file
+build/layout/mixer_core.gds: layout/mixer_core.tcl build/netlist/lo_driver.spice build/netlist/switch_quad.spice
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/mixer_core.tcl < /dev/null > build/layout/mixer_core.log 2>&1
+	@grep -q '^wrote $@' build/layout/mixer_core.log || { tail -n 20 build/layout/mixer_core.log; rm -f $@; exit 1; }
+
+build/netlist/mixer_core.spice: build/netlist/lo_driver.spice build/netlist/switch_quad.spice spice/mixer_core.spice
+	cat $^ > $@
+
 # Unit tests, then the whole sign-off
 test: unit signoff
 
@@ -64,6 +80,23 @@ duty: build
 dclk-phase: build
 	scripts/record.sh dclk-phase signoff sim $(CONFIG) ssb --corner tt --samples 0 \
 	  --at dclk_delay=0.3125e-9,0.8125e-9,1.3125e-9,1.8125e-9,2.3125e-9 --out build/signoff/dclk_phase
+
+# Block benches once at the crossings of process, supply, temperature and passives
+CROSSED := ss_hot_lv ff_cold_hv ff_hot_lv sf fs ss_cold_rc_low ff_hot_rc_high
+BLOCK_BENCHES := divider lo_edges switch_ron dac_op bias_start buffer
+
+crossed: build
+	for corner in $(CROSSED); do \
+	  scripts/record.sh crossed-$$corner signoff sim scripts/crossed.toml $(BLOCK_BENCHES) \
+	    --corner $$corner --samples 0 -j 6 --out build/signoff/crossed_$$corner; \
+	done
+
+# The ssb bench with 32 mismatch samples at the two extreme corners
+mismatch: build
+	scripts/record.sh mismatch-ss-cold signoff sim $(CONFIG) ssb --corner ss_cold --samples 32 -j 8 \
+	  --out build/signoff/mismatch_ss_cold
+	scripts/record.sh mismatch-ff-hot signoff sim $(CONFIG) ssb --corner ff_hot --samples 32 -j 8 \
+	  --out build/signoff/mismatch_ff_hot
 
 clean:
 	rm -rf build spec

@@ -4,36 +4,37 @@ Output buffer step response, gain and sink headroom
 * reads three times the overshoot of an exact solution.
 .option bypass=0
 
+.include spice/mixer_core.spice
+
 * Bias from the real bias cell, IREF with its source resistance
 Vdd vdd 0 {vdd}
 Iref 0 iref 20u
 Rref iref 0 1Meg
 xbias iref vbp vbpc vbo vbn vdd 0 bias
 
-* Gates of both DACs' unit sources and cascodes, estimated
-Cvbp vbp vdd 2.3p
-Cvbpc vbpc vdd 2.3p
-
 * Buffer on its own supply for the current figure
 Vbuf vddbuf 0 {vdd}
 x1 inp inn outp outn vbo vbn vddbuf 0 out_buffer
 
-* Sum node source per side: the two R_S branches in parallel, R_on/2 of the
-* commutators, the sum MIM pair and its wire
-Vcm cm 0 0.2
-XRSP cm rsp 0 sky130_fd_pr__res_high_po W=5.73 L=25.85 mult=1 m=1
-Ronp rsp sump 200
-XCSP1 sump 0 sky130_fd_pr__cap_mim_m3_1 W=3.6 L=3.6 MF=1 m=1
-XCSP2 sump 0 sky130_fd_pr__cap_mim_m3_1 W=3.6 L=3.6 MF=1 m=1
-Cwsp sump 0 3f
-XRSN cm rsn 0 sky130_fd_pr__res_high_po W=5.73 L=25.85 mult=1 m=1
-Ronn rsn sumn 200
-XCSN1 sumn 0 sky130_fd_pr__cap_mim_m3_1 W=3.6 L=3.6 MF=1 m=1
-XCSN2 sumn 0 sky130_fd_pr__cap_mim_m3_1 W=3.6 L=3.6 MF=1 m=1
-Cwsn sumn 0 3f
+* Both DACs at mid-code (64, four unary lines on), switch lines held from the supply
+xdaci vdd vdd vdd vdd 0 0 0 0 0 0 0 dac_ip dac_in vbp vbpc vdd 0 iq_dac
+xdacq vdd vdd vdd vdd 0 0 0 0 0 0 0 dac_qp dac_qn vbp vbpc vdd 0 iq_dac
 
-* Step and tone sources between C_sum and the gate. A source ahead of R_S/2
-* would be filtered by the sum pole and hide any ringing.
+* Mixer core with its LO inputs held, so that the direct switch of each pair is on
+xcore vdd 0 vdd 0 dac_ip dac_in dac_qp dac_qn sump sumn vdd 0 mixer_core
+
+* Wire loads between blocks, as in iqmod
+Cwdip dac_ip 0 10f
+Cwdin dac_in 0 10f
+Cwdqp dac_qp 0 10f
+Cwdqn dac_qn 0 10f
+Cwsump sump 0 3f
+Cwsumn sumn 0 3f
+Cwoutp outp 0 5f
+Cwoutn outn 0 5f
+
+* Step and tone sources between the sum node and the gate. A source ahead of
+* R_S/2 would be filtered by the sum pole and hide any ringing.
 .param step=0.01 tone=0
 Vstepp stepp sump dc 0 ac 0.5 pwl(0 0 1n 0 1.02n {step})
 Vstepn stepn sumn dc 0 ac 0.5 180 pwl(0 0 1n 0 1.02n {-step})
@@ -45,12 +46,18 @@ Cloadp outp 0 0.5p
 Cloadn outn 0 0.5p
 
 .control
-save v(inp) v(inn) v(outp) v(outn) v(x1.dp) v(x1.dn) v(vbo) i(vbuf) i(vtonep) @m.x1.xmbp.msky130_fd_pr__nfet_01v8_lvt[id] @m.x1.xmbn.msky130_fd_pr__nfet_01v8_lvt[id]
+save v(inp) v(inn) v(sump) v(sumn) v(dac_ip) v(dac_in) v(dac_qp) v(dac_qn) v(outp) v(outn) v(x1.dp) v(x1.dn) v(vbo) i(vbuf) i(vtonep) @m.x1.xmbp.msky130_fd_pr__nfet_01v8_lvt[id] @m.x1.xmbn.msky130_fd_pr__nfet_01v8_lvt[id]
 
 * Operating point
 op
+let sum_cm = (v(sump) + v(sumn)) / 2
+let dac_cm = (v(dac_ip) + v(dac_in) + v(dac_qp) + v(dac_qn)) / 4
 let out_cm = (v(outp) + v(outn)) / 2
+echo "sum_cm_v = $&sum_cm"
+echo "dac_cm_v = $&dac_cm"
 echo "out_cm_v = $&out_cm"
+let tone_v = 0.76 * sum_cm
+set tone_text = "$&tone_v"
 let vbo_v = v(vbo)
 echo "vbo_v = $&vbo_v"
 let boot_ma = 1e3 * @m.x1.xmbp.msky130_fd_pr__nfet_01v8_lvt[id]
@@ -79,13 +86,15 @@ else
   echo "step did not reach the output"
 end
 
-* Full-scale tone, 0.06 to 0.36 V per side, over four periods after two.
-* The gate current moves C_sum, so the gate swings a little more than the
-* tone and g_buf is taken against the gate itself.
+* Full-scale tone over four periods after two, 0.76 of the sum node's common
+* mode a side (0.06 to 0.44 V at 0.25 V), so that it follows I_FS and R_L at the
+* corner. The gate current moves the sum node, so the gate swings a little more
+* than the tone and g_buf is taken against the gate itself.
+echo "tone_v = $tone_text"
 alterparam step=0
-alterparam tone=0.15
+alterparam tone = $tone_text
 reset
-save v(inp) v(inn) v(outp) v(outn) v(x1.dp) v(x1.dn) v(vbo) i(vbuf) i(vtonep) @m.x1.xmbp.msky130_fd_pr__nfet_01v8_lvt[id] @m.x1.xmbn.msky130_fd_pr__nfet_01v8_lvt[id]
+save v(inp) v(inn) v(sump) v(sumn) v(dac_ip) v(dac_in) v(dac_qp) v(dac_qn) v(outp) v(outn) v(x1.dp) v(x1.dn) v(vbo) i(vbuf) i(vtonep) @m.x1.xmbp.msky130_fd_pr__nfet_01v8_lvt[id] @m.x1.xmbn.msky130_fd_pr__nfet_01v8_lvt[id]
 tran 2p 14.546n
 let f0 = 412.5e6
 let t1 = 2 / f0

@@ -19,15 +19,19 @@ def tone_codes(offset_i=0.0, offset_q=0.0):
     return codes
 
 
-def bit_source(name, node, bits, stop_ns):
-    """PWL of one pin: sample n is set up at the falling DCLK edge before rising edge n."""
+def bit_source(name, node, bits, stop_ns, later_bits=None, step_sample=None):
+    """PWL of one pin: sample n is set up at the falling DCLK edge before rising edge n.
+
+    From sample step_sample on, the pin follows later_bits in place of bits.
+    """
     points = []
     time = -PERIOD_NS / 2
     level = bits[-1]
     points.append((0.0, level))
     n = 0
     while time + PERIOD_NS < stop_ns:
-        new = bits[n % len(bits)]
+        pattern = later_bits if step_sample is not None and n >= step_sample else bits
+        new = pattern[n % len(pattern)]
         if new != level and time > 0:
             points.append((time, level))
             points.append((time + EDGE_NS, new))
@@ -40,12 +44,23 @@ def bit_source(name, node, bits, stop_ns):
     return f"{name} {node}_src 0 pwl({text}) td={{dclk_delay}}\nr{name} {node}_src {node} 50\n"
 
 
-def source_text(offset_i=0.0, offset_q=0.0, stop_ns=400.0):
+def code_list(codes):
+    return f"I: {' '.join(str(i) for i, _ in codes)}, Q: {' '.join(str(q) for _, q in codes)}"
+
+
+def source_text(offset_i=0.0, offset_q=0.0, stop_ns=400.0, step_sample=None, step_i=0.0, step_q=0.0):
+    """Code sources of the tone; from sample step_sample on, the tone shifts further by step_i and step_q."""
     codes = tone_codes(offset_i, offset_q)
-    lines = [f"* Codes I: {' '.join(str(i) for i, _ in codes)}, Q: {' '.join(str(q) for _, q in codes)}\n"]
+    later = tone_codes(offset_i + step_i, offset_q + step_q) if step_sample is not None else codes
+    lines = [f"* Codes {code_list(codes)}\n"]
+    if step_sample is not None:
+        lines.append(f"* From sample {step_sample} on, codes {code_list(later)}\n")
     for bit in range(7):
-        lines.append(bit_source(f"vi{bit}", f"I{bit}", [(i >> bit) & 1 for i, _ in codes], stop_ns))
-        lines.append(bit_source(f"vq{bit}", f"Q{bit}", [(q >> bit) & 1 for _, q in codes], stop_ns))
+        for path, name in ((0, "i"), (1, "q")):
+            bits = [(code[path] >> bit) & 1 for code in codes]
+            later_bits = [(code[path] >> bit) & 1 for code in later]
+            lines.append(bit_source(f"v{name}{bit}", f"{name.upper()}{bit}", bits, stop_ns, later_bits,
+                                    step_sample))
     return "".join(lines)
 
 

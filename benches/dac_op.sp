@@ -19,18 +19,19 @@ cvbn vbn 0 0.7p
 xi i1 i2 i3 i4 i5 i6 i7 i8 i9 i10 i11 ip in vbp vbpc vddi 0 iq_dac
 xq q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 qp qn vbp vbpc vddq 0 iq_dac
 
-* Sum branch stand-in: 3.3 kOhm of res_high_po (R_S plus R_on) from each DAC node to a 0.2 V sum node
-vsum sum 0 0.2
+* Sum branch stand-in: 3.3 kOhm of res_high_po (R_S plus R_on) from each DAC node to the sum
+* node, which the control section sets to I_FS*R_L/2 from the open-circuit full scale
+vsum sum 0 0.25
 xlip ip lip 0 sky130_fd_pr__res_high_po w=5.73 l=57 mult=1 m=1
 xlin in lin 0 sky130_fd_pr__res_high_po w=5.73 l=57 mult=1 m=1
 xlqp qp lqp 0 sky130_fd_pr__res_high_po w=5.73 l=57 mult=1 m=1
 xlqn qn lqn 0 sky130_fd_pr__res_high_po w=5.73 l=57 mult=1 m=1
 
-* Links to the sum node, opened by alter for the open-circuit full scale
-rkip lip sum 1m
-rkin lin sum 1m
-rkqp lqp sum 1m
-rkqn lqn sum 1m
+* Links to the sum node, open at first for the open-circuit full scale
+rkip lip sum 1e12
+rkin lin sum 1e12
+rkqp lqp sum 1e12
+rkqn lqn sum 1e12
 
 * AC probe current into the I DAC's OUTP, zero outside .ac
 iprobe 0 ip dc 0 ac 1
@@ -87,8 +88,29 @@ rq11 dq11 q11 50
 .control
 set cells = ( u1 u2 u3 u4 u5 u6 u7 b0 b1 b2 b3 )
 
+* Take the open-circuit full scale at codes 127 and 0. Each DAC then drives its whole I_FS into one
+* R_L, so the full-scale node is I_FS*R_L with the DAC's own load resistor at this corner.
+op
+let vfs127_mv = (v(ip) - v(in))*1000
+let vfs0_mv = (v(qp) - v(qn))*1000
+let ifs_rl_mv = (v(ip) + v(qn))*500
+echo "vfs127_mv = $&vfs127_mv"
+echo "vfs0_mv = $&vfs0_mv"
+echo "ifs_rl_mv = $&ifs_rl_mv"
+
+* Set the sum node to I_FS*R_L/2, where the running commutators hold it, and close the links
+let vsum_v = ifs_rl_mv/2000
+set vsum_text = "$&vsum_v"
+alter vsum dc = $vsum_text
+alter rkip = 1m
+alter rkin = 1m
+alter rkqp = 1m
+alter rkqn = 1m
+
 * Report the loaded operating point at I = 127, Q = 0
 op
+let vsum_mv = v(sum)*1000
+echo "vsum_mv = $&vsum_mv"
 let src_min = 10
 let casc_min = 10
 foreach dac xi xq
@@ -111,27 +133,14 @@ let ifs_ua = -i(vddi)*1e6
 let vbp_v = v(vbp)
 let vbpc_v = v(vbpc)
 let vloaded_mv = (v(ip) - v(in))*1000
+let vtop_mv = v(ip)*1000
 echo "src_margin_mv = $&src_margin_mv"
 echo "casc_margin_mv = $&casc_margin_mv"
 echo "ifs_ua = $&ifs_ua"
 echo "vbp_v = $&vbp_v"
 echo "vbpc_v = $&vbpc_v"
 echo "vfs_loaded_mv = $&vloaded_mv"
-
-* Open the sum-branch links for the open-circuit full scale at codes 127 and 0
-alter rkip = 1e12
-alter rkin = 1e12
-alter rkqp = 1e12
-alter rkqn = 1e12
-op
-let vfs127_mv = (v(ip) - v(in))*1000
-let vfs0_mv = (v(qp) - v(qn))*1000
-echo "vfs127_mv = $&vfs127_mv"
-echo "vfs0_mv = $&vfs0_mv"
-alter rkip = 1m
-alter rkin = 1m
-alter rkqp = 1m
-alter rkqn = 1m
+echo "vtop_loaded_mv = $&vtop_mv"
 
 * Find the reconstruction pole at the loaded I DAC OUTP
 ac dec 200 1meg 10g

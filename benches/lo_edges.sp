@@ -18,27 +18,32 @@ rclkb clkb_source clkb 50
 xdiv clk clkb i ib q qb vdd_div 0 quad_divider
 xcore i ib q qb dac_ip dac_in dac_qp dac_qn sump sumn vdd 0 mixer_core
 
-* Stand in for the DAC nodes with 1 kOhm and 1.5 pF to the 0.2 V common mode
-vcm cm 0 0.2
-xrip dac_ip cm 0 sky130_fd_pr__res_high_po W=5.73 L=16.35
-xrin dac_in cm 0 sky130_fd_pr__res_high_po W=5.73 L=16.35
-xrqp dac_qp cm 0 sky130_fd_pr__res_high_po W=5.73 L=16.35
-xrqn dac_qn cm 0 sky130_fd_pr__res_high_po W=5.73 L=16.35
-xcip dac_ip cm sky130_fd_pr__cap_mim_m3_1 W=27.4 L=27.4
-xcin dac_in cm sky130_fd_pr__cap_mim_m3_1 W=27.4 L=27.4
-xcqp dac_qp cm sky130_fd_pr__cap_mim_m3_1 W=27.4 L=27.4
-xcqn dac_qn cm sky130_fd_pr__cap_mim_m3_1 W=27.4 L=27.4
+* DAC nodes from the real DAC pair at mid-code (64) with the real bias, so that the
+* commutators see the DAC common mode, R_L and the reconstruction MIM of their corner
+iref 0 iref 20u
+rref iref 0 1meg
+xbias iref vbp vbpc vbo vbn vdd_dac 0 bias
+vdac vdd_dac 0 {vdd}
+vhigh code_high 0 {vdd}
+xdaci code_high code_high code_high code_high 0 0 0 0 0 0 0 dac_ip dac_in vbp vbpc vdd_dac 0 iq_dac
+xdacq code_high code_high code_high code_high 0 0 0 0 0 0 0 dac_qp dac_qn vbp vbpc vdd_dac 0 iq_dac
 
-* Add the buffer input estimate
-csump sump 0 5f
-csumn sumn 0 5f
+* Buffer gate load on the sum nodes, estimated
+csump sump 0 60f
+csumn sumn 0 60f
+
+* Turn-on replica of one commutator nfet, its source moved to the DAC common mode after the transient
+vrep_d rep_d 0 0.3
+vrep_s rep_s 0 0.25
+vrep_g rep_g 0 0
+xrep rep_d rep_g rep_s 0 sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * Start with CLK low, master transparent, Q high and I low
 .ic v(xdiv.master)={vdd} v(xdiv.master_b)=0 v(xdiv.slave)=0 v(xdiv.slave_b)={vdd}
 
 .control
 set noaskquit
-save v(clk) v(xcore.lo_i) v(xcore.lo_ib) v(xcore.lo_q) v(xcore.lo_qb) vsup#branch
+save v(clk) v(xcore.lo_i) v(xcore.lo_ib) v(xcore.lo_q) v(xcore.lo_qb) v(dac_ip) v(dac_in) v(dac_qp) v(dac_qn) vsup#branch
 tran 1p 15n
 
 let supply = maximum(v(clk))
@@ -103,5 +108,21 @@ echo "phase_skew_ps = $&phase_skew_ps"
 meas tran driver_current avg vsup#branch from=5n to=15n > /dev/null
 let lo_ma = -driver_current * 1000
 echo "lo_ma = $&lo_ma"
+
+* Keep the LO at the TG gates for the overlap measurement
+set wr_singlescale
+set wr_vecnames
+let dac_cm = (v(dac_ip) + v(dac_in) + v(dac_qp) + v(dac_qn)) / 4
+wrdata lo_gates.dat v(xcore.lo_i) v(xcore.lo_ib) v(xcore.lo_q) v(xcore.lo_qb) dac_cm
+
+* Find the gate voltage at which the replica carries 100 nA times W/L, its source at the DAC common mode
+meas tran cm_mean avg dac_cm from=5n to=15n > /dev/null
+let rep_drain = cm_mean + 0.05
+alter vrep_s dc = $&cm_mean
+alter vrep_d dc = $&rep_drain
+save vrep_d#branch
+dc vrep_g 0 $&supply 1m
+let rep_id = -i(vrep_d)
+wrdata turn_on.dat rep_id
 .endc
 .end

@@ -7,9 +7,14 @@ import sys
 
 import numpy as np
 
+import codes
+
 CARRIER_HZ = 400e6
 BASEBAND_HZ = 12.5e6
+SAMPLE_HZ = 100e6
 POINTS = 16000
+DAC_NODES = ("xdut.dac_ip", "xdut.dac_in", "xdut.dac_qp", "xdut.dac_qn")
+LO_NODES = ("xdut.xmix.lo_i", "xdut.xmix.lo_ib", "xdut.xmix.lo_q", "xdut.xmix.lo_qb")
 
 
 class MeasureError(Exception):
@@ -83,6 +88,57 @@ def ssb_figures(time, differential, start, stop, carrier=CARRIER_HZ, baseband=BA
     }
 
 
+def wrap_degrees(angle):
+    """Angle in degrees, wrapped to (-180, 180]."""
+    return angle - 360.0 * math.ceil((angle - 180.0) / 360.0)
+
+
+def code_fundamental():
+    """Fundamental of the rounded full-scale codes less 63.5, mean of I and Q, in LSB."""
+    values = np.array(codes.tone_codes(), dtype=float) - 63.5
+    turns = np.exp(-2j * math.pi * np.arange(len(values)) / len(values))
+    return float(np.mean([abs(2 * np.mean(values[:, path] * turns)) for path in (0, 1)]))
+
+
+def balance_figures(time, dac_i, dac_q, lo_i, lo_q, start, stop,
+                    carrier=CARRIER_HZ, baseband=BASEBAND_HZ, sample=SAMPLE_HZ):
+    """I/Q balance at the DAC nodes and the TG gates, and the image rejection that it predicts."""
+    tone_i = phasor(time, dac_i, baseband, start, stop)
+    tone_q = phasor(time, dac_q, baseband, start, stop)
+    wave_i = phasor(time, lo_i, carrier, start, stop)
+    wave_q = phasor(time, lo_q, carrier, start, stop)
+    for name, value in (("I DAC", tone_i), ("Q DAC", tone_q)):
+        if abs(value) < 1e-6:
+            raise MeasureError(f"no baseband tone at the {name} nodes")
+    for name, value in (("I", wave_i), ("Q", wave_q)):
+        if abs(value) < 1e-6:
+            raise MeasureError(f"no {name} LO at the TG gates")
+
+    # Q follows the sine and its LO leads by 90 degrees
+    swing_error = abs(tone_q) / abs(tone_i) - 1.0
+    iq_phase = wrap_degrees(math.degrees(np.angle(tone_q / tone_i)) + 90.0)
+    lo_phase = wrap_degrees(math.degrees(np.angle(wave_q / wave_i)) - 90.0)
+
+    # Refer the DAC tone back to full scale. |H_d| at the baseband (about 0.995) stays in.
+    hold = math.sin(math.pi * baseband / sample) / (math.pi * baseband / sample)
+    swing = (abs(tone_i) + abs(tone_q)) / 2 / hold / (code_fundamental() / 63.5)
+
+    # The image bin takes the Q path's LO phase less its baseband phase
+    phase = math.radians(lo_phase - iq_phase)
+    image = (swing_error ** 2 + phase ** 2) / 4
+    return {
+        "iq_swing_err_pct": 100 * swing_error,
+        "iq_phase_err_deg": iq_phase,
+        "lo_phase_err_deg": lo_phase,
+        "dac_swing_mv": 1e3 * swing,
+        "image_pred_db": -10 * math.log10(max(image, 1e-20)),
+    }
+
+
+def difference(waves, positive, negative):
+    return column(waves, f"v({positive})") - column(waves, f"v({negative})")
+
+
 def settling_time(time, value, tolerance, reference):
     """Time after reference at which value last leaves its final value by more than tolerance."""
     final = value[-1]
@@ -136,7 +192,7 @@ def duty_cycle(time, value, level, start, stop):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("kind", choices=["ssb", "settle", "duty"])
+    parser.add_argument("kind", choices=["ssb", "balance", "settle", "duty"])
     parser.add_argument("file", help="wrdata file, relative to $SIGNOFF_DIR when set")
     parser.add_argument("--start", type=float, default=0.0)
     parser.add_argument("--ramp", type=float, help="settle: supply ramp time, sets the reference")
@@ -153,8 +209,16 @@ def main(argv=None):
         waves = read_wrdata(path)
         time = column(waves, next(iter(waves)))
         if args.kind == "ssb":
-            differential = column(waves, "v(outp)") - column(waves, "v(outn)")
-            for name, number in ssb_figures(time, differential, args.start, args.stop).items():
+            output = difference(waves, "outp", "outn")
+            for name, number in ssb_figures(time, output, args.start, args.stop).items():
+                print(f"{args.prefix}{name} = {number:.4f}")
+        elif args.kind == "balance":
+            dac_i = difference(waves, DAC_NODES[0], DAC_NODES[1])
+            dac_q = difference(waves, DAC_NODES[2], DAC_NODES[3])
+            lo_i = difference(waves, LO_NODES[0], LO_NODES[1])
+            lo_q = difference(waves, LO_NODES[2], LO_NODES[3])
+            figures = balance_figures(time, dac_i, dac_q, lo_i, lo_q, args.start, args.stop)
+            for name, number in figures.items():
                 print(f"{args.prefix}{name} = {number:.4f}")
         elif args.kind == "settle":
             # Time zero is where a ramp of --ramp seconds to the corner's supply reaches 1.62 V

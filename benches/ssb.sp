@@ -42,6 +42,10 @@ cloadn OUTN 0 0.5p
 
 .tran 20p {t_stop}
 .save v(OUTP) v(OUTN) v(CLK) i(vdd)
+
+* DAC nodes and the LO at the TG gates, for the I/Q balance of the same record
+.save v(xdut.dac_ip) v(xdut.dac_in) v(xdut.dac_qp) v(xdut.dac_qn)
+.save v(xdut.xmix.lo_i) v(xdut.xmix.lo_ib) v(xdut.xmix.lo_q) v(xdut.xmix.lo_qb)
 .control
 run
 meas tran supply_a avg i(vdd) from=20n to=100n
@@ -49,7 +53,7 @@ let supply_ma = -1000*supply_a
 echo "supply_ma = $&supply_ma"
 set wr_singlescale
 set wr_vecnames
-wrdata ssb.dat v(outp) v(outn) v(clk)
+wrdata ssb.dat v(outp) v(outn) v(clk) v(xdut.dac_ip) v(xdut.dac_in) v(xdut.dac_qp) v(xdut.dac_qn) v(xdut.xmix.lo_i) v(xdut.xmix.lo_ib) v(xdut.xmix.lo_q) v(xdut.xmix.lo_qb)
 quit
 .endc
 .end

@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import codes  # noqa: E402
 import spectrum  # noqa: E402
 
 START, STOP = 30e-9, 110e-9
@@ -180,3 +181,156 @@ def test_settling_of_rippled_line_after_averaging():
     # A centred 10 ns mean of an 8 ns exponential reads sinh(x)/x = 1.066 times its value
     settle = spectrum.settling_time(grid, mean, 1e-3, 0.0)
     assert settle == pytest.approx(8e-9 * math.log(100 * 1.066), abs=0.3e-9)
+
+
+def staircase(time, volts, codes_list, delay=0.3e-9):
+    """A DAC's differential output for the tone codes, held for each 10 ns sample."""
+    index = np.floor((time - delay) / 10e-9).astype(int) % len(codes_list)
+    return volts * (np.array(codes_list, dtype=float)[index] - 63.5) / 63.5
+
+
+def square_lo(time, phase_deg, edge=20e-12):
+    """A differential LO of +-1.8 V with soft edges, phase referred to time zero."""
+    argument = 2 * math.pi * FC * time + math.radians(phase_deg)
+    return 1.8 * np.tanh(np.cos(argument) / (2 * math.pi * FC * edge))
+
+
+def balance_record(time, swing_error=0.0, iq_phase=0.0, lo_phase=0.0, volts=0.4):
+    """DAC and LO differentials of an ideal modulator whose Q path has the given errors."""
+    dac_i = volts * np.cos(2 * math.pi * FB * time + 0.4)
+    dac_q = (1 + swing_error) * volts * np.sin(2 * math.pi * FB * time + 0.4 + math.radians(iq_phase))
+    lo_i = np.cos(2 * math.pi * FC * time + 1.0)
+    lo_q = np.cos(2 * math.pi * FC * time + 1.0 + math.radians(90 + lo_phase))
+    return dac_i, dac_q, lo_i, lo_q
+
+
+def test_balance_of_a_matched_modulator():
+    time = uneven_time()
+    figures = spectrum.balance_figures(time, *balance_record(time), START, STOP)
+    assert figures["iq_swing_err_pct"] == pytest.approx(0.0, abs=0.01)
+    assert figures["iq_phase_err_deg"] == pytest.approx(0.0, abs=0.01)
+    assert figures["lo_phase_err_deg"] == pytest.approx(0.0, abs=0.01)
+    assert figures["image_pred_db"] > 70
+
+
+def test_balance_errors_keep_their_sign():
+    time = uneven_time()
+    for swing, iq, lo in ((0.03, 1.5, -0.7), (-0.03, -1.5, 0.7)):
+        figures = spectrum.balance_figures(time, *balance_record(time, swing, iq, lo), START, STOP)
+        assert figures["iq_swing_err_pct"] == pytest.approx(100 * swing, abs=0.01)
+        assert figures["iq_phase_err_deg"] == pytest.approx(iq, abs=0.01)
+        assert figures["lo_phase_err_deg"] == pytest.approx(lo, abs=0.01)
+
+
+def test_predicted_image_matches_the_modulated_output():
+    # Signs matter: the image follows the LO phase error less the baseband one
+    time = uneven_time()
+    for swing, iq, lo in ((0.02, 1.0, -0.5), (0.02, 1.0, 0.5), (-0.01, -0.8, -2.0), (0.0, 0.6, -0.6)):
+        dac_i, dac_q, lo_i, lo_q = balance_record(time, swing, iq, lo)
+        output = dac_i * lo_i + dac_q * lo_q
+        measured = spectrum.ssb_figures(time, output, START, STOP)["image_rejection_db"]
+        predicted = spectrum.balance_figures(time, dac_i, dac_q, lo_i, lo_q, START, STOP)["image_pred_db"]
+        assert predicted == pytest.approx(measured, abs=0.15)
+
+    # Equal phase errors in both places rotate the wanted sideband and leave no image
+    dac_i, dac_q, lo_i, lo_q = balance_record(time, 0.0, 0.6, 0.6)
+    measured = spectrum.ssb_figures(time, dac_i * lo_i + dac_q * lo_q, START, STOP)["image_rejection_db"]
+    assert measured > 80
+    assert spectrum.balance_figures(time, dac_i, dac_q, lo_i, lo_q, START, STOP)["image_pred_db"] > 80
+
+
+def test_swapped_paths_read_half_a_turn():
+    time = uneven_time()
+    dac_i, dac_q, lo_i, lo_q = balance_record(time)
+    swapped = spectrum.balance_figures(time, dac_q, dac_i, lo_i, lo_q, START, STOP)
+    assert abs(swapped["iq_phase_err_deg"]) == pytest.approx(180.0, abs=0.01)
+    assert swapped["image_pred_db"] < 0
+    swapped = spectrum.balance_figures(time, dac_i, dac_q, lo_q, lo_i, START, STOP)
+    assert abs(swapped["lo_phase_err_deg"]) == pytest.approx(180.0, abs=0.01)
+    inverted = spectrum.balance_figures(time, dac_i, -dac_q, lo_i, lo_q, START, STOP)
+    assert abs(inverted["iq_phase_err_deg"]) == pytest.approx(180.0, abs=0.01)
+
+
+def test_square_lo_reads_its_fundamental_phase():
+    time = uneven_time()
+    dac_i, dac_q, _, _ = balance_record(time)
+    figures = spectrum.balance_figures(time, dac_i, dac_q, square_lo(time, 30.0), square_lo(time, 120.7),
+                                       START, STOP)
+    assert figures["lo_phase_err_deg"] == pytest.approx(0.7, abs=0.02)
+
+
+def test_dac_swing_refers_the_staircase_to_full_scale():
+    time = uneven_time()
+    tone = codes.tone_codes()
+    dac_i = staircase(time, 0.4, [i for i, _ in tone])
+    dac_q = staircase(time, 0.4, [q for _, q in tone])
+    lo_i, lo_q = square_lo(time, 0.0), square_lo(time, 90.0)
+    figures = spectrum.balance_figures(time, dac_i, dac_q, lo_i, lo_q, START, STOP)
+    assert figures["dac_swing_mv"] == pytest.approx(400.0, rel=0.001)
+    assert figures["iq_swing_err_pct"] == pytest.approx(0.0, abs=0.01)
+    assert figures["iq_phase_err_deg"] == pytest.approx(0.0, abs=0.01)
+    half = spectrum.balance_figures(time, dac_i / 2, dac_q, lo_i, lo_q, START, STOP)
+    assert half["dac_swing_mv"] == pytest.approx(300.0, rel=0.001)
+    assert half["iq_swing_err_pct"] == pytest.approx(100.0, abs=0.05)
+
+
+def test_code_fundamental_of_the_rounded_tone():
+    assert spectrum.code_fundamental() == pytest.approx(63.5, rel=0.01)
+    assert spectrum.code_fundamental() != pytest.approx(63.5, rel=1e-5)
+
+
+def test_wrap_degrees():
+    assert spectrum.wrap_degrees(180.0) == 180.0
+    assert spectrum.wrap_degrees(-180.0) == 180.0
+    assert spectrum.wrap_degrees(190.0) == pytest.approx(-170.0)
+    assert spectrum.wrap_degrees(-190.0) == pytest.approx(170.0)
+    assert spectrum.wrap_degrees(-90.0) == -90.0
+    assert spectrum.wrap_degrees(719.0) == pytest.approx(-1.0)
+
+
+def test_balance_without_a_tone_fails():
+    time = uneven_time()
+    dac_i, dac_q, lo_i, lo_q = balance_record(time)
+    with pytest.raises(spectrum.MeasureError):
+        spectrum.balance_figures(time, dac_i, 0 * dac_q, lo_i, lo_q, START, STOP)
+    with pytest.raises(spectrum.MeasureError):
+        spectrum.balance_figures(time, dac_i, dac_q, lo_i, 0 * lo_q, START, STOP)
+
+
+def balance_file(tmp_path, names, record):
+    time = np.arange(0, 120e-9, 10e-12)
+    columns = dict(zip(names, record(time)))
+    header = " time " + " ".join(f"v({name})" for name in columns)
+    rows = "\n".join(" ".join(f"{value:.9e}" for value in row)
+                     for row in zip(time, *columns.values()))
+    return write(tmp_path, header + "\n" + rows + "\n")
+
+
+def node_record(swing_error, iq_phase, lo_phase):
+    def record(time):
+        dac_i, dac_q, lo_i, lo_q = balance_record(time, swing_error, iq_phase, lo_phase)
+        return (0.25 + dac_i / 2, 0.25 - dac_i / 2, 0.25 + dac_q / 2, 0.25 - dac_q / 2,
+                0.9 + lo_i / 2, 0.9 - lo_i / 2, 0.9 + lo_q / 2, 0.9 - lo_q / 2)
+    return record
+
+
+def test_command_line_prints_balance(tmp_path, capsys):
+    names = spectrum.DAC_NODES + spectrum.LO_NODES
+    path = balance_file(tmp_path, names, node_record(0.025, -1.2, 0.4))
+    assert spectrum.main(["balance", path, "--start", str(START), "--stop", str(STOP)]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
+    assert sorted(figures) == ["dac_swing_mv", "image_pred_db", "iq_phase_err_deg", "iq_swing_err_pct",
+                               "lo_phase_err_deg"]
+    assert float(figures["iq_swing_err_pct"]) == pytest.approx(2.5, abs=0.02)
+    assert float(figures["iq_phase_err_deg"]) == pytest.approx(-1.2, abs=0.02)
+    assert float(figures["lo_phase_err_deg"]) == pytest.approx(0.4, abs=0.02)
+
+
+def test_command_line_balance_fails_on_missing_column(tmp_path):
+    names = spectrum.DAC_NODES + spectrum.LO_NODES
+    for missing in range(len(names)):
+        kept = names[:missing] + names[missing + 1:]
+        record = node_record(0.0, 0.0, 0.0)
+        path = balance_file(tmp_path, kept, lambda time: [wave for index, wave in enumerate(record(time))
+                                                           if index != missing])
+        assert spectrum.main(["balance", path, "--start", str(START), "--stop", str(STOP)]) == 1

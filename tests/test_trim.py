@@ -1,7 +1,9 @@
 """Known-answer tests of the carrier trim arithmetic."""
+import math
 import os
 import sys
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
@@ -53,3 +55,113 @@ def test_committed_tone_matches_generator():
 def test_tone_codes_are_the_full_scale_tone():
     assert codes.tone_codes() == [(122, 88), (88, 122), (39, 122), (5, 88),
                                   (5, 39), (39, 5), (88, 5), (122, 39)]
+
+
+def pin_levels(text, name):
+    """Breakpoints of one code source, in ns and units of vdd."""
+    line = next(line for line in text.splitlines() if line.startswith(f"{name} "))
+    words = line[line.index("pwl(") + 4:line.index(")")].split()
+    return [(float(time.rstrip("n")), int(level.strip("{}").split("*")[0]))
+            for time, level in zip(words[::2], words[1::2])]
+
+
+def code_at(text, path, time_ns):
+    """Code that the pins of one path hold at a time, before the source delay."""
+    code = 0
+    for bit in range(7):
+        points = pin_levels(text, f"v{path}{bit}")
+        times = [t for t, _ in points]
+        level = np.interp(time_ns, times, [v for _, v in points])
+        code |= int(round(level)) << bit
+    return code
+
+
+def test_step_sources_shift_the_codes_from_their_sample():
+    text = codes.source_text(stop_ns=200.0, step_sample=10, step_i=1.0)
+    base, later = codes.tone_codes(), codes.tone_codes(1.0, 0.0)
+    for sample in range(19):
+        # Sample n is set up 5 ns before the DCLK edge at 10n ns
+        time = max(10.0 * sample - 2.0, 0.0)
+        expected = (later if sample >= 10 else base)[sample % 8]
+        assert (code_at(text, "i", time), code_at(text, "q", time)) == expected
+    assert "From sample 10 on, codes I: 123 89 40 6 6 40 89 123" in text
+
+
+def test_step_sources_on_q_leave_i_alone():
+    text = codes.source_text(stop_ns=200.0, step_sample=4, step_q=-2.0)
+    for sample in range(12):
+        time = max(10.0 * sample - 2.0, 0.0)
+        code_i, code_q = codes.tone_codes(0.0, -2.0 if sample >= 4 else 0.0)[sample % 8]
+        assert code_at(text, "i", time) == code_i
+        assert code_at(text, "q", time) == code_q
+
+
+def test_plain_sources_repeat_the_tone():
+    text = codes.source_text(0.5, -0.25, stop_ns=100.0)
+    for sample in range(9):
+        time = max(10.0 * sample - 2.0, 0.0)
+        assert (code_at(text, "i", time), code_at(text, "q", time)) == codes.tone_codes(0.5, -0.25)[sample % 8]
+
+
+def test_window_phasors_refer_to_time_zero():
+    time = np.linspace(0, 200e-9, 400001)
+    wanted = 0.15 * np.cos(2 * math.pi * (trim.spectrum.CARRIER_HZ + trim.spectrum.BASEBAND_HZ) * time + 0.3)
+    before = 0.004 * np.cos(2 * math.pi * trim.spectrum.CARRIER_HZ * time - 1.0)
+    after = 0.002 * np.cos(2 * math.pi * trim.spectrum.CARRIER_HZ * time + 2.0)
+    output = wanted + np.where(time < 105e-9, before, after)
+    windows = [(20e-9, 100e-9), (110e-9, 190e-9), (111.3e-9, 191.3e-9)]
+    (zero, tone), (step, _), (late, _) = trim.window_phasors(time, output, windows)
+    assert zero == pytest.approx(0.004 * np.exp(-1j), abs=1e-5)
+    assert step == pytest.approx(0.002 * np.exp(2j), abs=1e-5)
+    assert late == pytest.approx(step, abs=1e-5)
+    assert tone == pytest.approx(0.15 * np.exp(0.3j), abs=1e-4)
+
+
+def test_one_record_trims_a_known_chain():
+    # A chain whose carrier is gain times (offset + code offset), measured before and after a step on I
+    gain = 0.003 * np.exp(0.7j)
+    offset = complex(0.6, -1.3)
+    time = np.linspace(0, 200e-9, 400001)
+    carrier = trim.spectrum.CARRIER_HZ
+
+    def tone(phasor):
+        return abs(phasor) * np.cos(2 * math.pi * carrier * time + np.angle(phasor))
+
+    output = np.where(time < 105e-9, tone(gain * offset), tone(gain * (offset + 1.0)))
+    (zero, _), (step, _) = trim.window_phasors(time, output, [(20e-9, 100e-9), (110e-9, 190e-9)])
+    trim_i, trim_q = trim.solve(zero, step)
+    assert trim_i == pytest.approx(-0.6, abs=1e-3)
+    assert trim_q == pytest.approx(1.3, abs=1e-3)
+
+
+TEMPLATE = """* ssb title
+.include build/logic/iqmod_logic.spice
+.include benches/tone.inc
+.param t_stop=100n
+.save v(OUTP) v(OUTN) v(CLK) i(vdd)
+.save v(xdut.dac_ip) v(xdut.dac_in)
+wrdata ssb.dat v(outp) v(outn) v(clk) v(xdut.dac_ip)
+"""
+
+
+def test_template_gets_its_own_record():
+    lines = trim.adapt_template(TEMPLATE, "response", 190.0)
+    assert lines[0] == f".include {os.path.join(trim.ROOT, 'build/logic/iqmod_logic.spice')}"
+    assert ".include response.inc" in lines
+    assert ".param t_stop=190n" in lines
+    assert "wrdata response.dat v(outp) v(outn)" in lines
+    assert not any(line.startswith(".save v(xdut.") for line in lines)
+    assert ".save v(OUTP) v(OUTN) v(CLK) i(vdd)" in lines
+
+
+def test_template_without_record_length_fails():
+    for missing in (".param t_stop=100n\n", ".include benches/tone.inc\n", "wrdata"):
+        text = TEMPLATE.replace(missing, "* gone ")
+        with pytest.raises(trim.spectrum.MeasureError):
+            trim.adapt_template(text, "response", 190.0)
+
+
+def test_ssb_deck_fits_the_template():
+    with open(trim.TEMPLATE) as handle:
+        lines = trim.adapt_template(handle.read(), "trimmed", 100.0)
+    assert "wrdata trimmed.dat v(outp) v(outn)" in lines

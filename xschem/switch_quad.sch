@@ -11,7 +11,6 @@ T {NMOS: R_on 800 Ohm at 0.44 V, ss_cold} 0 -160 0 0 0.2 0.2 {}
 T {PMOS: minimum, off below 0.44 V} 0 -130 0 0 0.2 0.2 {}
 T {R_S 3.0 kOhm, 5.73 um wide} -60 480 0 0 0.2 0.2 {}
 T {C_sum halves, small: buffer and R_S add ~90 fF} 740 480 0 0 0.2 0.2 {}
-T {route estimates} 0 620 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -300 -240 0 0 {name=p1 lab=DAC_IP}
 C {devices/iopin.sym} -300 -210 0 0 {name=p2 lab=DAC_IN}
 C {devices/iopin.sym} -300 -180 0 0 {name=p3 lab=DAC_QP}
@@ -132,33 +131,3 @@ C {devices/lab_pin.sym} 1000 430 0 0 {name=l82 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 400 0 0 {name=CSUMN2 model=cap_mim_m3_1 W=2.0 L=2.0 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 370 0 0 {name=l83 lab=SUMN}
 C {devices/lab_pin.sym} 1100 430 0 0 {name=l84 lab=VSS}
-C {devices/capa.sym} 0 660 0 0 {name=CWDACIP m=1 value=2f}
-C {devices/lab_pin.sym} 0 630 0 0 {name=l85 lab=DAC_IP}
-C {devices/lab_pin.sym} 0 690 0 0 {name=l86 lab=VSS}
-C {devices/capa.sym} 100 660 0 0 {name=CWDACIN m=1 value=2f}
-C {devices/lab_pin.sym} 100 630 0 0 {name=l87 lab=DAC_IN}
-C {devices/lab_pin.sym} 100 690 0 0 {name=l88 lab=VSS}
-C {devices/capa.sym} 200 660 0 0 {name=CWDACQP m=1 value=2f}
-C {devices/lab_pin.sym} 200 630 0 0 {name=l89 lab=DAC_QP}
-C {devices/lab_pin.sym} 200 690 0 0 {name=l90 lab=VSS}
-C {devices/capa.sym} 300 660 0 0 {name=CWDACQN m=1 value=2f}
-C {devices/lab_pin.sym} 300 630 0 0 {name=l91 lab=DAC_QN}
-C {devices/lab_pin.sym} 300 690 0 0 {name=l92 lab=VSS}
-C {devices/capa.sym} 400 660 0 0 {name=CWITOSUMP m=1 value=2f}
-C {devices/lab_pin.sym} 400 630 0 0 {name=l93 lab=I_TO_SUMP}
-C {devices/lab_pin.sym} 400 690 0 0 {name=l94 lab=VSS}
-C {devices/capa.sym} 500 660 0 0 {name=CWITOSUMN m=1 value=2f}
-C {devices/lab_pin.sym} 500 630 0 0 {name=l95 lab=I_TO_SUMN}
-C {devices/lab_pin.sym} 500 690 0 0 {name=l96 lab=VSS}
-C {devices/capa.sym} 600 660 0 0 {name=CWQTOSUMP m=1 value=2f}
-C {devices/lab_pin.sym} 600 630 0 0 {name=l97 lab=Q_TO_SUMP}
-C {devices/lab_pin.sym} 600 690 0 0 {name=l98 lab=VSS}
-C {devices/capa.sym} 700 660 0 0 {name=CWQTOSUMN m=1 value=2f}
-C {devices/lab_pin.sym} 700 630 0 0 {name=l99 lab=Q_TO_SUMN}
-C {devices/lab_pin.sym} 700 690 0 0 {name=l100 lab=VSS}
-C {devices/capa.sym} 800 660 0 0 {name=CWSUMP m=1 value=3f}
-C {devices/lab_pin.sym} 800 630 0 0 {name=l101 lab=SUMP}
-C {devices/lab_pin.sym} 800 690 0 0 {name=l102 lab=VSS}
-C {devices/capa.sym} 900 660 0 0 {name=CWSUMN m=1 value=3f}
-C {devices/lab_pin.sym} 900 630 0 0 {name=l103 lab=SUMN}
-C {devices/lab_pin.sym} 900 690 0 0 {name=l104 lab=VSS}
