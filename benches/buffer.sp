@@ -4,7 +4,6 @@ Output buffer step response, gain and sink headroom
 * reads three times the overshoot of an exact solution.
 .option bypass=0
 
-.include spice/mixer_core.spice
 
 * Bias from the real bias cell, IREF with its source resistance
 Vdd vdd 0 {vdd}

@@ -2,7 +2,6 @@ Quadrature divider toggling, phase and supply current
 
 .param fclk=1.2e9 edge=50p
 .param period={1/fclk}
-.include ../spice/mixer_core.spice
 
 * Supply the divider and the mixer core separately
 vdiv vdd_div 0 {vdd}

@@ -2,7 +2,6 @@ LO edges, I/Q skew and driver current
 
 .param fclk=800e6 edge=50p
 .param period={1/fclk}
-.include ../spice/mixer_core.spice
 
 * Supply the divider and the mixer core separately
 vdiv vdd_div 0 {vdd}
@@ -32,18 +31,17 @@ xdacq code_high code_high code_high code_high 0 0 0 0 0 0 0 dac_qp dac_qn vbp vb
 csump sump 0 60f
 csumn sumn 0 60f
 
-* Turn-on replica of one commutator nfet, its source moved to the DAC common mode after the transient
-vrep_d rep_d 0 0.3
-vrep_s rep_s 0 0.25
-vrep_g rep_g 0 0
-xrep rep_d rep_g rep_s 0 sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* Turn-on replica of one commutator nfet, its source on DAC_IP and its gate ramped through the record
+vrep_g rep_g 0 pwl(0 0 15n {vdd})
+vrep_d rep_d dac_ip 0.05
+xrep rep_d rep_g dac_ip 0 sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * Start with CLK low, master transparent, Q high and I low
 .ic v(xdiv.master)={vdd} v(xdiv.master_b)=0 v(xdiv.slave)=0 v(xdiv.slave_b)={vdd}
 
 .control
 set noaskquit
-save v(clk) v(xcore.lo_i) v(xcore.lo_ib) v(xcore.lo_q) v(xcore.lo_qb) v(dac_ip) v(dac_in) v(dac_qp) v(dac_qn) vsup#branch
+save v(clk) v(xcore.lo_i) v(xcore.lo_ib) v(xcore.lo_q) v(xcore.lo_qb) v(dac_ip) v(dac_in) v(dac_qp) v(dac_qn) v(rep_g) vrep_d#branch vsup#branch
 tran 1p 15n
 
 let supply = maximum(v(clk))
@@ -109,20 +107,11 @@ meas tran driver_current avg vsup#branch from=5n to=15n > /dev/null
 let lo_ma = -driver_current * 1000
 echo "lo_ma = $&lo_ma"
 
-* Keep the LO at the TG gates for the overlap measurement
+* Keep the LO at the TG gates and the replica's turn-on for the overlap measurement
 set wr_singlescale
 set wr_vecnames
-let dac_cm = (v(dac_ip) + v(dac_in) + v(dac_qp) + v(dac_qn)) / 4
-wrdata lo_gates.dat v(xcore.lo_i) v(xcore.lo_ib) v(xcore.lo_q) v(xcore.lo_qb) dac_cm
-
-* Find the gate voltage at which the replica carries 100 nA times W/L, its source at the DAC common mode
-meas tran cm_mean avg dac_cm from=5n to=15n > /dev/null
-let rep_drain = cm_mean + 0.05
-alter vrep_s dc = $&cm_mean
-alter vrep_d dc = $&rep_drain
-save vrep_d#branch
-dc vrep_g 0 $&supply 1m
-let rep_id = -i(vrep_d)
-wrdata turn_on.dat rep_id
+wrdata lo_gates.dat v(xcore.lo_i) v(xcore.lo_ib) v(xcore.lo_q) v(xcore.lo_qb)
+let rep_id = -vrep_d#branch
+wrdata turn_on.dat v(rep_g) rep_id
 .endc
 .end

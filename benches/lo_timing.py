@@ -40,7 +40,7 @@ def pair_gaps(time, first, second, level, start, stop):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("gates", help="wrdata file of the four LO gates")
-    parser.add_argument("replica", help="wrdata file of the replica's gate sweep")
+    parser.add_argument("replica", help="wrdata file of the replica's gate ramp and drain current")
     parser.add_argument("--start", type=float, required=True)
     parser.add_argument("--stop", type=float, required=True)
     parser.add_argument("--criterion", type=float, default=2e-6, help="turn-on drain current, A")
@@ -51,8 +51,7 @@ def main(argv=None):
         waves = read_wrdata(os.path.join(folder, args.gates))
         sweep = read_wrdata(os.path.join(folder, args.replica))
         time = column(waves, "time")
-        names = list(sweep)
-        level = turn_on_level(sweep[names[0]], column(sweep, "rep_id"), args.criterion)
+        level = turn_on_level(column(sweep, "v(rep_g)"), column(sweep, "rep_id"), args.criterion)
         gaps = np.concatenate([pair_gaps(time, column(waves, a), column(waves, b), level, args.start, args.stop)
                                for a, b in PAIRS])
     except MeasureError as error:

@@ -1,6 +1,5 @@
 * ssb: whole modulator, full-scale 12.5 MHz tone from the operating point
 .include build/logic/iqmod_logic.spice
-.include spice/mixer_core.spice
 .include spice/iqmod.spice
 .include benches/tone.inc
 

@@ -1,6 +1,5 @@
 * startup: whole modulator from a 5 ns supply ramp, clocks and tone running
 .include build/logic/iqmod_logic.spice
-.include spice/mixer_core.spice
 .include spice/iqmod.spice
 .include benches/tone.inc
 

@@ -15,12 +15,12 @@ C {devices/opin.sym} -300 -120 0 0 {name=p3 lab=MID}
 C {devices/opin.sym} -300 -80 0 0 {name=p4 lab=OUT}
 C {devices/iopin.sym} -300 -40 0 0 {name=p5 lab=VDD}
 C {devices/iopin.sym} -300 0 0 0 {name=p6 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -60 0 0 {name=MPA L=0.15 W=5.0 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -60 0 0 {name=MPA L=0.15 W=6.0 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -20 -60 0 0 {name=l1 lab=IN}
 C {devices/lab_pin.sym} 20 -90 0 0 {name=l2 lab=VDD}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l3 lab=MID}
 C {devices/lab_pin.sym} 20 -60 0 0 {name=l4 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -60 0 0 {name=MPB L=0.15 W=5.0 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -60 0 0 {name=MPB L=0.15 W=6.0 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 180 -60 0 0 {name=l5 lab=PARTNER}
 C {devices/lab_pin.sym} 220 -90 0 0 {name=l6 lab=VDD}
 C {devices/lab_pin.sym} 220 -30 0 0 {name=l7 lab=MID}
@@ -35,12 +35,12 @@ C {devices/lab_pin.sym} -20 260 0 0 {name=l13 lab=IN}
 C {devices/lab_pin.sym} 20 230 0 0 {name=l14 lab=STACK}
 C {devices/lab_pin.sym} 20 290 0 0 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} 20 260 0 0 {name=l16 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -60 0 0 {name=MP2 L=0.15 W=10 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -60 0 0 {name=MP2 L=0.15 W=13 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 -60 0 0 {name=l17 lab=MID}
 C {devices/lab_pin.sym} 420 -90 0 0 {name=l18 lab=VDD}
 C {devices/lab_pin.sym} 420 -30 0 0 {name=l19 lab=OUT}
 C {devices/lab_pin.sym} 420 -60 0 0 {name=l20 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 400 120 0 0 {name=MN2 L=0.15 W=3.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 120 0 0 {name=MN2 L=0.15 W=4.4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 120 0 0 {name=l21 lab=MID}
 C {devices/lab_pin.sym} 420 90 0 0 {name=l22 lab=OUT}
 C {devices/lab_pin.sym} 420 150 0 0 {name=l23 lab=VSS}
