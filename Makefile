@@ -64,12 +64,21 @@ test: unit signoff
 unit: build
 	$(PYTHON) -m pytest -q tests
 
+# Every configuration in signoff/, the drawn core first; each must end PASS, or OPEN on pending items
+CONFIGS := signoff/mixer_core.toml $(CONFIG)
+
 signoff: build
 	@mkdir -p build
-	signoff run $(CONFIG) | tee build/signoff.log
+	@for config in $(CONFIGS); do \
+	  log=build/signoff-$$(basename $$config .toml).log; \
+	  signoff run $$config | tee $$log; \
+	done
 	@echo "Pending items (signoff/pending):"
 	@cat signoff/pending
-	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
+	@for config in $(CONFIGS); do \
+	  log=build/signoff-$$(basename $$config .toml).log; \
+	  tail -n 1 $$log | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "$$config: $$(tail -n 1 $$log)"; exit 1; }; \
+	done
 
 # Recorded sweeps of what the locked benches hold fixed
 duty: build

@@ -4,6 +4,11 @@ Output buffer step response, gain and sink headroom
 * reads three times the overshoot of an exact solution.
 .option bypass=0
 
+* Solve with the sparse solver here. The gate cluster (step and tone sources, follower gate and
+* damper) has no conductance of its own to the rest of the circuit, and KLU's operating point put
+* the gate 0.24 V off its sum node at ff_hot_lv, which read as 34% of overshoot.
+.option sparse
+
 
 * Bias from the real bias cell, IREF with its source resistance
 Vdd vdd 0 {vdd}

@@ -34,14 +34,14 @@ csumn sumn 0 60f
 * Turn-on replica of one commutator nfet, its source on DAC_IP and its gate ramped through the record
 vrep_g rep_g 0 pwl(0 0 15n {vdd})
 vrep_d rep_d dac_ip 0.05
-xrep rep_d rep_g dac_ip 0 sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xrep rep_d rep_g dac_ip 0 sky130_fd_pr__nfet_01v8 L=0.15 W=3.3 nf=1 ad=0.957 as=0.957 pd=7.18 ps=7.18
 
 * Start with CLK low, master transparent, Q high and I low
 .ic v(xdiv.master)={vdd} v(xdiv.master_b)=0 v(xdiv.slave)=0 v(xdiv.slave_b)={vdd}
 
 .control
 set noaskquit
-save v(clk) v(xcore.lo_i) v(xcore.lo_ib) v(xcore.lo_q) v(xcore.lo_qb) v(dac_ip) v(dac_in) v(dac_qp) v(dac_qn) v(rep_g) vrep_d#branch vsup#branch
+save v(i) v(ib) v(q) v(qb) v(clk) v(xcore.lo_i) v(xcore.lo_ib) v(xcore.lo_q) v(xcore.lo_qb) v(dac_ip) v(dac_in) v(dac_qp) v(dac_qn) v(rep_g) vrep_d#branch vsup#branch
 tran 1p 15n
 
 let supply = maximum(v(clk))
@@ -107,10 +107,10 @@ meas tran driver_current avg vsup#branch from=5n to=15n > /dev/null
 let lo_ma = -driver_current * 1000
 echo "lo_ma = $&lo_ma"
 
-* Keep the LO at the TG gates and the replica's turn-on for the overlap measurement
+* Keep the divider outputs, the LO at the TG gates and the replica's turn-on for the overlap measurement
 set wr_singlescale
 set wr_vecnames
-wrdata lo_gates.dat v(xcore.lo_i) v(xcore.lo_ib) v(xcore.lo_q) v(xcore.lo_qb)
+wrdata lo_gates.dat v(i) v(ib) v(q) v(qb) v(xcore.lo_i) v(xcore.lo_ib) v(xcore.lo_q) v(xcore.lo_qb)
 let rep_id = -vrep_d#branch
 wrdata turn_on.dat v(rep_g) rep_id
 .endc

@@ -7,9 +7,10 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from spectrum import MeasureError, column, crossings, read_wrdata  # noqa: E402
+from spectrum import CARRIER_HZ, MeasureError, column, crossings, phasor, read_wrdata, wrap_degrees  # noqa: E402
 
 PAIRS = (("v(xcore.lo_i)", "v(xcore.lo_ib)"), ("v(xcore.lo_q)", "v(xcore.lo_qb)"))
+DIVIDER = (("v(i)", "v(ib)"), ("v(q)", "v(qb)"))
 
 
 def turn_on_level(gate, drain_current, criterion):
@@ -37,13 +38,24 @@ def pair_gaps(time, first, second, level, start, stop):
     return np.array(gaps)
 
 
+def quadrature_error(time, waves, pairs, start, stop):
+    """Phase of the Q pair's LO fundamental less the I pair's, less 90 degrees."""
+    (i_p, i_n), (q_p, q_n) = pairs
+    wave_i = phasor(time, column(waves, i_p) - column(waves, i_n), CARRIER_HZ, start, stop)
+    wave_q = phasor(time, column(waves, q_p) - column(waves, q_n), CARRIER_HZ, start, stop)
+    if min(abs(wave_i), abs(wave_q)) < 1e-6:
+        raise MeasureError("no LO fundamental")
+    return wrap_degrees(np.degrees(np.angle(wave_q / wave_i)) - 90.0)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("gates", help="wrdata file of the four LO gates")
     parser.add_argument("replica", help="wrdata file of the replica's gate ramp and drain current")
     parser.add_argument("--start", type=float, required=True)
     parser.add_argument("--stop", type=float, required=True)
-    parser.add_argument("--criterion", type=float, default=2e-6, help="turn-on drain current, A")
+    parser.add_argument("--criterion", type=float, default=2.2e-6,
+                        help="turn-on drain current, A: 100 nA times W/L of the 3.3/0.15 commutator nfet")
     args = parser.parse_args(argv)
 
     folder = os.environ.get("SIGNOFF_DIR", "")
@@ -54,10 +66,14 @@ def main(argv=None):
         level = turn_on_level(column(sweep, "v(rep_g)"), column(sweep, "rep_id"), args.criterion)
         gaps = np.concatenate([pair_gaps(time, column(waves, a), column(waves, b), level, args.start, args.stop)
                                for a, b in PAIRS])
+        gates = quadrature_error(time, waves, PAIRS, args.start, args.stop)
+        divider = quadrature_error(time, waves, DIVIDER, args.start, args.stop)
     except MeasureError as error:
         print(f"measure error: {error}", file=sys.stderr)
         return 1
     print(f"turn_on_v = {level:.4f}")
+    print(f"divider_phase_err_deg = {divider:.4f}")
+    print(f"gate_phase_err_deg = {gates:.4f}")
     print(f"lo_gap_ps = {1e12 * gaps.min():.2f}")
     print(f"lo_overlap_ps = {max(0.0, -1e12 * gaps.min()):.2f}")
     return 0

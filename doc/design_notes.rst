@@ -2,7 +2,8 @@ Design notes
 ============
 
 Each entry is a failure met while designing, with its cause and the fix that went in. Figures come from
-the schematic netlists in ngspice unless an entry says otherwise.
+the schematic netlists in ngspice unless an entry says otherwise; "extracted" means the mixer_core layout
+as Magic extracts it, with the other blocks as schematics.
 
 iq_dac and bias
 ---------------
@@ -52,6 +53,21 @@ VBN overshoot
    The early pull-up at W = 10 µm, with its slow gate, overshot VBN by 30 to 40 mV. It is now W = 5 µm
    behind a stronger second mirror stage.
 
+Loaded swing short of 0.4 V
+   With the LO overlap removed the running commutators still load each DAC node to 0.81 of its
+   open-circuit swing, so I_FS of 397 µA gave 324 mV of loaded full scale at tt. I_FS is now 518 µA,
+   which gives 419 mV on the extracted core at tt.
+
+Wider DAC fingers did not scale the current
+   Widening each DAC unit source from 1.2 to 1.6 µm raised I_FS by only 21% instead of 33%, because the
+   bias replica kept fingers of 1.17 µm and the kit's models set the threshold by finger width. The
+   replica and its cascode now use fingers of the DAC's own width.
+
+VBP and VBPC slow behind the wider DAC
+   The wider DAC sources and cascodes put about a third more gate on VBP and VBPC, and in the startup
+   bench VBP took 58 ns and VBPC 59 ns to settle at ff_hot. The replica now carries 52 µA and the VBPC
+   diode 13 µA, 1.3 times their former currents at the same density, which gives 47 and 48 ns.
+
 quad_divider, lo_driver and switch_quad
 ---------------------------------------
 
@@ -67,6 +83,35 @@ I/Q skew under mismatch
 Slow LO rising edge at ss_cold
    The final pfet of the driver was 3.2 µm wide and gave 80 to 98 ps rising edges. It is now 10 µm, which
    gives 45 ps.
+
+LO pairs conducting together
+   Each latch's two outputs switch one after the other, so LO_I and LO_IB were both high for about
+   93 ps at each transition at ss_cold. For 7% of the LO period each commutator joined DAC_IP to DAC_IN
+   through two switches, and the overlap's mismatch between I and Q set a 4.3% swing error and 33.1 dB of
+   image rejection in one sample. A first fix fed each gate back into a NOR at the head of a three-stage
+   chain, which guaranteed the gap at the gates but made it 161 ps at tt and 258 ps at ss_cold. Each
+   driver is now a NAND of its divider phase and its partner's NAND output, then the output inverter, so
+   a gate rises only after its partner's has started to fall. The gap at the switch's own turn-on level
+   is one NAND delay plus the edges (92 ps at tt, 148 ps at ss_cold and 67 ps at ff_hot, extracted), and
+   the pair never conducts together.
+
+Turn-on level measured by a DC sweep
+   The LO bench first found the switch's turn-on level with a DC sweep of a replica after the transient.
+   On the extracted core each point of that sweep re-solved the divider and both DACs, and the run did
+   not finish in 6 minutes. The replica now sits on DAC_IP with its gate ramped through the transient.
+
+LO rising edge at the limit after extraction
+   The extracted LO wires carry about 10 fF each and couple 1.8 fF to their partner, and the LO rising
+   edge at ss_cold grew from 45 ps to 60 ps against the 60 ps target. The output inverter is now
+   13/4.4 µm with 6 µm NAND pullups, which gives 57 ps. A 16/5.4 µm inverter gave 53 ps but raised the
+   supply current at tt to 3.70 mA, over the 3.6 mA goal.
+
+Layout script details
+   Tcl's integer division made W=10 and nf=4 come out as 2 µm fingers and shorted the LO and DAC nets to
+   VSS in the first extraction, so sizes are parsed as doubles. The kit's via generator draws nothing
+   when rounding leaves its box 5 nm short, which disconnected the driver inputs in one size, so via
+   centres are snapped to the 5 nm grid. Unused poly-contact pads of single-finger devices were under the
+   metal-1 minimum area and their gate bars are wider.
 
 out_buffer
 ----------
@@ -106,6 +151,17 @@ Sum pole low with the real buffer input
    3.6 µm to two 2.0 µm MIM units a side, which gives 838 to 851 MHz. R_S stays 5.73 µm wide for its
    matching, so the MIM is no longer the main part of the sum capacitance.
 
+Supply current over its goal
+   With the wider DAC and drivers the whole circuit drew 3.70 mA at tt against the 3.6 mA goal, then
+   3.64 mA with the smaller output inverter. The follower source is now 34 units and the sink 57 (from
+   36 and 60), which gives 3.54 mA. The buffer gain at 412.5 MHz moved from 0.885 to 0.881 at tt.
+
+Buffer overshoot on the extracted core
+   Fed by the real DACs and the extracted mixer_core, the buffer's step overshoot is 6.3% at ff_hot,
+   against 1.5% with the mixer_core schematic in the same bench, and 10% is allowed. The extracted sum
+   nodes add 5 to 7 fF to ground and 2.7 fF between SUMP and SUMN. Which of these moves the ringing of
+   the bootstrapped follower has not been isolated, and the row holds at every corner.
+
 Whole circuit and benches
 -------------------------
 
@@ -130,3 +186,15 @@ Bias lines never settled to 1 mV with the tone running
    The bias lines carry LO and code ripple of a few millivolts, so a plain 1 mV settling test never
    passed. The startup bench now measures each line's mean over one DCLK period (10 ns, which holds a
    whole number of LO periods) against its final mean.
+
+Image prediction sign
+   The image that the DAC-node and LO errors predict comes from the LO phase error less the DAC phase
+   error, not their sum, because equal errors in both places only rotate the wanted sideband. The ssb
+   bench's image_pred_db uses the difference, and a known-answer test checks it in both signs.
+
+Bench stand-ins at the old operating point
+   With I_FS raised, the DAC and sum nodes sit near 0.25 V and the full-scale DAC node near 0.5 V at
+   ss_cold, while the block benches still held them at 0.2 V and took R_on at 0.44 V. The buffer, LO and
+   R_on benches now drive their neighbours from the real DAC pair and bias, and dac_op sets its sum
+   stand-in to I_FS·R_L/2 from its own open-circuit run. R_on at the top of the loaded swing is 735 Ohm
+   at ss_cold against the 800 Ohm target.

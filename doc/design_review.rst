@@ -114,11 +114,10 @@ Second review
        own bench and then removed its wire loads. Unbalanced LO-to-sum coupling of 2 fF alone gives about
        -29 dBc of carrier, which no row would see.
      - Serious
-     - Every whole-circuit bench, and every bench that feeds the model, is to use the extracted
-       mixer_core once it is drawn. Until then mixer_core is simulated as its schematic with its CW*
-       wire loads in place.
-     - Open: the mixer_core layout. Until it lands, ``ssb`` and ``startup`` run the schematic with wire
-       loads.
+     - mixer_core is drawn, and every bench that holds it (``ssb``, ``startup``, ``trim``, ``buffer``,
+       ``lo_edges``, ``divider``) simulates its extracted netlist. Its CW* estimates are removed.
+     - Every whole-circuit row on the extracted core; the benches that feed the model are open, in a
+       later issue.
    * - S2
      - With the reconstruction pole at 250 MHz at ff_hot and the DCLK phase at which the hold-image terms
        add, the hold image reaches -43.7 dBc and the budget closes at 29.5 dB. The locked bench holds one
@@ -128,3 +127,115 @@ Second review
        -47 dBc. The DCLK phase is a parameter of the whole-circuit benches.
      - Row reconstruction_pole on the ``dac_op`` bench at every corner; the recorded
        ``make dclk-phase`` sweep at tt. The locked ``ssb`` bench keeps one DCLK phase.
+
+Review of the first circuit
+---------------------------
+
+The first whole circuit was reviewed by reading its netlists and benches and by rerunning the ``ssb``
+bench at ss_cold with the DAC nodes, sum nodes and LO gates saved, nominal and with the sign-off run's
+8 samples.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - LO_I and LO_IB were both high for about 93 ps at each transition at ss_cold, so each commutator
+       joined its DAC pair through two switches for 7% of the period. Sample 3 at ss_cold read a 4.3% I/Q
+       swing error and 33.1 dB of image rejection.
+     - Serious
+     - Each lo_driver is a NAND of its divider phase and its partner's NAND output, then the output
+       inverter, so the two nfets of a pair never conduct together.
+     - Row lo_overlap on the ``lo_edges`` bench at every corner, with the gap printed (lo_gap_ps) and the
+       turn-on level found by a replica at the DAC common mode; ``ssb`` image_rejection_db with 8 samples
+       at every corner; ``make mismatch``.
+   * - V2
+     - The DAC swing loaded by the running commutators was 276 mV at ss_cold against the 400 mV that the
+       specification sets at each DAC.
+     - Serious
+     - The overlap is gone and I_FS is 518 µA at tt, which gives about 419 mV of loaded full scale.
+     - Row dac_swing_loaded on ``ssb`` dac_swing_mv at tt; ssb_amplitude and supply_current; the
+       margin goals on them.
+   * - V3
+     - The buffer bench fed the follower from a network that the design no longer had.
+     - Serious
+     - The ``buffer`` bench drives out_buffer from the extracted mixer_core, with both real DACs at
+       mid-code on the real bias, and applies its step between SUMP/SUMN and the gates.
+     - buffer_stability at every corner.
+   * - V4
+     - A mismatch sample is not the same chip in two benches, so block benches cannot give one sample's
+       model parameters.
+     - Serious
+     - The ``ssb`` bench prints the I/Q swing and phase errors at the DAC nodes and the LO phase error at
+       the TG gates from the same run as its rows, each with its own printed row.
+     - Rows iq_swing_error, iq_phase_error and lo_phase_error (printed, stretch) with 8 samples at every
+       corner. Open, in a later issue: the evm bench that takes one sample's parameters in one run.
+   * - V5
+     - CI time headed for about 40 minutes.
+     - Serious
+     - The ``trim`` bench measures the carrier and its response to a code offset in one record and checks
+       the result in a second.
+     - The run-cost document; CI's own time.
+   * - V6
+     - The output carries hold-image and LO-harmonic spurs that no row limits.
+     - Minor
+     - None in the circuit.
+     - Open, in a later issue: the datasheet's output spectrum.
+
+Review of the plan for the remaining work
+-----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - Faults rerun their rows after every other check with the cores shared, so a fault aimed at a
+       whole-circuit or model row adds 9 to 18 minutes.
+     - Serious
+     - The layout fault is aimed at LVS of mixer_core, which runs in seconds.
+     - The run-cost document; CI's own time.
+   * - W2
+     - A pair crossing exactly at mid-swing still conducts together for about 16 ps at ff_hot, where the
+       switch turns on near 0.6 V.
+     - Serious
+     - The overlap is judged at the DAC common mode plus V_th, found in the same run by a replica of the
+       commutator nfet, and the pair keeps a gap there at every corner.
+     - Row lo_overlap at every corner; ``make mismatch`` at ss_cold and ff_hot.
+   * - W3
+     - The model has no term for I/Q imbalance after the DAC nodes.
+     - Serious
+     - None yet.
+     - Open, in a later issue: the model, evm and model_agreement.
+   * - W4
+     - A layout fault of one LO wire a track longer moves the skew by under 0.1 ps and is never caught.
+     - Minor
+     - The layout fault leaves out the via that lands the outer drivers' drops on their LO tracks, which
+       LVS catches.
+     - The [[fault]] of the mixer_core configuration.
+   * - W5
+     - The supply table was out of date, leaving about 0.6 mA of headroom, not 1.0.
+     - Minor
+     - The supply is measured on the extracted core at tt and held by a goal of 3.6 mA.
+     - supply_current and its goal.
+   * - W6
+     - ff transistors at 85 °C with res and cap high put the sum pole near 0.60 GHz.
+     - Minor
+     - See the crossed-corner record.
+     - ``make crossed``.
+   * - W7
+     - The benches' stand-ins held the DAC and sum nodes at the first cut's 0.2 V.
+     - Minor
+     - The ``buffer``, ``lo_edges`` and ``switch_ron`` benches drive their neighbours from the real DAC
+       pair and bias, and ``dac_op`` sets its sum stand-in to I_FS·R_L/2 from its own open-circuit run.
+     - The block rows at every corner.

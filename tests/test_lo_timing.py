@@ -66,3 +66,19 @@ def test_replica_that_never_turns_on_fails():
 def test_missing_files_fail(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert lo_timing.main(["lo_gates.dat", "turn_on.dat", "--start", "5e-9", "--stop", "15e-9"]) == 1
+
+
+def test_quadrature_error_sign_and_size():
+    time = np.arange(0, 12e-9, 1e-12)
+    late = 6.9444e-12  # 1 degree of 400 MHz
+    waves = {
+        "v(xcore.lo_i)": phase(time, 0.0, 1250e-12),
+        "v(xcore.lo_ib)": phase(time, 1250e-12, 2500e-12),
+        "v(xcore.lo_q)": phase(time, -625e-12 + late, 625e-12 + late),
+        "v(xcore.lo_qb)": phase(time, 625e-12 + late, 1875e-12 + late),
+    }
+    error = lo_timing.quadrature_error(time, waves, lo_timing.PAIRS, 2.5e-9, 10e-9)
+    assert error == pytest.approx(-1.0, abs=0.02)
+    waves["v(xcore.lo_q)"], waves["v(xcore.lo_qb)"] = waves["v(xcore.lo_qb)"], waves["v(xcore.lo_q)"]
+    swapped = lo_timing.quadrature_error(time, waves, lo_timing.PAIRS, 2.5e-9, 10e-9)
+    assert swapped == pytest.approx(179.0, abs=0.02)

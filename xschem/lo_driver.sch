@@ -6,9 +6,9 @@ S {}
 E {}
 T {LO driver, NAND gate and output inverter} 0 -300 0 0 0.4 0.4 {}
 T {The NAND takes the paired driver's MID, so OUT rises only after the paired OUT has started to fall. The two switches of a commutator pair then never conduct together.} 0 -260 0 0 0.2 0.2 {}
-T {series pair, turn-on delay sets the gap} -60 330 0 0 0.2 0.2 {}
+T {series pair, wide for the MID fall at ss and 85 C} -60 330 0 0 0.2 0.2 {}
 T {one pfet lifts MID alone} -60 -130 0 0 0.2 0.2 {}
-T {edges under 60 ps into the TG gates at ss_cold} 340 150 0 0 0.2 0.2 {}
+T {edges under 60 ps into the TG gates, slow corners} 340 150 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -300 -200 0 0 {name=p1 lab=IN}
 C {devices/ipin.sym} -300 -160 0 0 {name=p2 lab=PARTNER}
 C {devices/opin.sym} -300 -120 0 0 {name=p3 lab=MID}
@@ -25,12 +25,12 @@ C {devices/lab_pin.sym} 180 -60 0 0 {name=l5 lab=PARTNER}
 C {devices/lab_pin.sym} 220 -90 0 0 {name=l6 lab=VDD}
 C {devices/lab_pin.sym} 220 -30 0 0 {name=l7 lab=MID}
 C {devices/lab_pin.sym} 220 -60 0 0 {name=l8 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 0 120 0 0 {name=MNB L=0.15 W=3.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 120 0 0 {name=MNB L=0.15 W=4.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -20 120 0 0 {name=l9 lab=PARTNER}
 C {devices/lab_pin.sym} 20 90 0 0 {name=l10 lab=MID}
 C {devices/lab_pin.sym} 20 150 0 0 {name=l11 lab=STACK}
 C {devices/lab_pin.sym} 20 120 0 0 {name=l12 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 260 0 0 {name=MNA L=0.15 W=3.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 260 0 0 {name=MNA L=0.15 W=4.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -20 260 0 0 {name=l13 lab=IN}
 C {devices/lab_pin.sym} 20 230 0 0 {name=l14 lab=STACK}
 C {devices/lab_pin.sym} 20 290 0 0 {name=l15 lab=VSS}

@@ -7,7 +7,7 @@ E {}
 T {Switch quad, two double-balanced TG commutators into the sum node} 0 -260 0 0 0.4 0.4 {}
 T {I commutator} 0 -200 0 0 0.25 0.25 {}
 T {Q commutator} 800 -200 0 0 0.25 0.25 {}
-T {NMOS: R_on 800 Ohm at 0.44 V, ss_cold} 0 -160 0 0 0.2 0.2 {}
+T {NMOS: R_on under 800 Ohm at the swing top, ss and 85 C} 0 -160 0 0 0.2 0.2 {}
 T {PMOS: minimum, off below 0.44 V} 0 -130 0 0 0.2 0.2 {}
 T {R_S 3.0 kOhm, 5.73 um wide} -60 480 0 0 0.2 0.2 {}
 T {C_sum halves, small: buffer and R_S add ~90 fF} 740 480 0 0 0.2 0.2 {}
@@ -28,7 +28,7 @@ C {devices/lab_pin.sym} -20 -60 0 0 {name=l1 lab=LO_IB}
 C {devices/lab_pin.sym} 20 -90 0 0 {name=l2 lab=DAC_IP}
 C {devices/lab_pin.sym} 20 -60 0 0 {name=l3 lab=VDD}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l4 lab=I_TO_SUMP}
-C {sky130_fd_pr/nfet_01v8.sym} 0 60 0 0 {name=MNI1 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 60 0 0 {name=MNI1 L=0.15 W=3.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -20 60 0 0 {name=l5 lab=LO_I}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l6 lab=DAC_IP}
 C {devices/lab_pin.sym} 20 60 0 0 {name=l7 lab=VSS}
@@ -38,7 +38,7 @@ C {devices/lab_pin.sym} 180 -60 0 0 {name=l9 lab=LO_IB}
 C {devices/lab_pin.sym} 220 -90 0 0 {name=l10 lab=DAC_IN}
 C {devices/lab_pin.sym} 220 -60 0 0 {name=l11 lab=VDD}
 C {devices/lab_pin.sym} 220 -30 0 0 {name=l12 lab=I_TO_SUMN}
-C {sky130_fd_pr/nfet_01v8.sym} 200 60 0 0 {name=MNI2 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 60 0 0 {name=MNI2 L=0.15 W=3.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 180 60 0 0 {name=l13 lab=LO_I}
 C {devices/lab_pin.sym} 220 30 0 0 {name=l14 lab=DAC_IN}
 C {devices/lab_pin.sym} 220 60 0 0 {name=l15 lab=VSS}
@@ -48,7 +48,7 @@ C {devices/lab_pin.sym} 380 -60 0 0 {name=l17 lab=LO_I}
 C {devices/lab_pin.sym} 420 -90 0 0 {name=l18 lab=DAC_IP}
 C {devices/lab_pin.sym} 420 -60 0 0 {name=l19 lab=VDD}
 C {devices/lab_pin.sym} 420 -30 0 0 {name=l20 lab=I_TO_SUMN}
-C {sky130_fd_pr/nfet_01v8.sym} 400 60 0 0 {name=MNI3 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 60 0 0 {name=MNI3 L=0.15 W=3.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 60 0 0 {name=l21 lab=LO_IB}
 C {devices/lab_pin.sym} 420 30 0 0 {name=l22 lab=DAC_IP}
 C {devices/lab_pin.sym} 420 60 0 0 {name=l23 lab=VSS}
@@ -58,7 +58,7 @@ C {devices/lab_pin.sym} 580 -60 0 0 {name=l25 lab=LO_I}
 C {devices/lab_pin.sym} 620 -90 0 0 {name=l26 lab=DAC_IN}
 C {devices/lab_pin.sym} 620 -60 0 0 {name=l27 lab=VDD}
 C {devices/lab_pin.sym} 620 -30 0 0 {name=l28 lab=I_TO_SUMP}
-C {sky130_fd_pr/nfet_01v8.sym} 600 60 0 0 {name=MNI4 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 60 0 0 {name=MNI4 L=0.15 W=3.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 580 60 0 0 {name=l29 lab=LO_IB}
 C {devices/lab_pin.sym} 620 30 0 0 {name=l30 lab=DAC_IN}
 C {devices/lab_pin.sym} 620 60 0 0 {name=l31 lab=VSS}
@@ -68,7 +68,7 @@ C {devices/lab_pin.sym} 780 -60 0 0 {name=l33 lab=LO_QB}
 C {devices/lab_pin.sym} 820 -90 0 0 {name=l34 lab=DAC_QP}
 C {devices/lab_pin.sym} 820 -60 0 0 {name=l35 lab=VDD}
 C {devices/lab_pin.sym} 820 -30 0 0 {name=l36 lab=Q_TO_SUMP}
-C {sky130_fd_pr/nfet_01v8.sym} 800 60 0 0 {name=MNQ1 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 60 0 0 {name=MNQ1 L=0.15 W=3.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 780 60 0 0 {name=l37 lab=LO_Q}
 C {devices/lab_pin.sym} 820 30 0 0 {name=l38 lab=DAC_QP}
 C {devices/lab_pin.sym} 820 60 0 0 {name=l39 lab=VSS}
@@ -78,7 +78,7 @@ C {devices/lab_pin.sym} 980 -60 0 0 {name=l41 lab=LO_QB}
 C {devices/lab_pin.sym} 1020 -90 0 0 {name=l42 lab=DAC_QN}
 C {devices/lab_pin.sym} 1020 -60 0 0 {name=l43 lab=VDD}
 C {devices/lab_pin.sym} 1020 -30 0 0 {name=l44 lab=Q_TO_SUMN}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 60 0 0 {name=MNQ2 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 60 0 0 {name=MNQ2 L=0.15 W=3.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 980 60 0 0 {name=l45 lab=LO_Q}
 C {devices/lab_pin.sym} 1020 30 0 0 {name=l46 lab=DAC_QN}
 C {devices/lab_pin.sym} 1020 60 0 0 {name=l47 lab=VSS}
@@ -88,7 +88,7 @@ C {devices/lab_pin.sym} 1180 -60 0 0 {name=l49 lab=LO_Q}
 C {devices/lab_pin.sym} 1220 -90 0 0 {name=l50 lab=DAC_QP}
 C {devices/lab_pin.sym} 1220 -60 0 0 {name=l51 lab=VDD}
 C {devices/lab_pin.sym} 1220 -30 0 0 {name=l52 lab=Q_TO_SUMN}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 60 0 0 {name=MNQ3 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 60 0 0 {name=MNQ3 L=0.15 W=3.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1180 60 0 0 {name=l53 lab=LO_QB}
 C {devices/lab_pin.sym} 1220 30 0 0 {name=l54 lab=DAC_QP}
 C {devices/lab_pin.sym} 1220 60 0 0 {name=l55 lab=VSS}
@@ -98,7 +98,7 @@ C {devices/lab_pin.sym} 1380 -60 0 0 {name=l57 lab=LO_Q}
 C {devices/lab_pin.sym} 1420 -90 0 0 {name=l58 lab=DAC_QN}
 C {devices/lab_pin.sym} 1420 -60 0 0 {name=l59 lab=VDD}
 C {devices/lab_pin.sym} 1420 -30 0 0 {name=l60 lab=Q_TO_SUMP}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 60 0 0 {name=MNQ4 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 60 0 0 {name=MNQ4 L=0.15 W=3.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1380 60 0 0 {name=l61 lab=LO_QB}
 C {devices/lab_pin.sym} 1420 30 0 0 {name=l62 lab=DAC_QN}
 C {devices/lab_pin.sym} 1420 60 0 0 {name=l63 lab=VSS}
