@@ -10,7 +10,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 LOGIC := build/logic/iqmod_logic.spice build/logic/iqmod_logic.v
 CONFIG := signoff/iqmod.toml
 
-.PHONY: all build netlist logic typical test unit signoff duty dclk-phase crossed mismatch cost clean
+.PHONY: all build netlist logic typical test unit signoff duty dclk-phase crossed mismatch picture cost clean
 
 all: build typical
 
@@ -89,6 +89,11 @@ duty: build
 dclk-phase: build
 	scripts/record.sh dclk-phase signoff sim $(CONFIG) ssb --corner tt --samples 0 \
 	  --at dclk_delay=0.3125e-9,0.8125e-9,1.3125e-9,1.8125e-9,2.3125e-9 --out build/signoff/dclk_phase
+
+# Picture of the drawn core for the README, made by hand after a layout change
+PYTHON_EXE ?= python3
+picture: build/layout/mixer_core.gds
+	$(PYTHON_EXE) scripts/layout_png.py $< doc/mixer_core_layout.png
 
 # Block benches once at the crossings of process, supply, temperature and passives
 CROSSED := ss_hot_lv ff_cold_hv ff_hot_lv sf fs ss_cold_rc_low ff_hot_rc_high

@@ -7,7 +7,8 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from spectrum import CARRIER_HZ, MeasureError, column, crossings, phasor, read_wrdata, wrap_degrees  # noqa: E402
+from skew import LO_HZ, phase_skew  # noqa: E402
+from spectrum import MeasureError, column, crossings, read_wrdata  # noqa: E402
 
 PAIRS = (("v(xcore.lo_i)", "v(xcore.lo_ib)"), ("v(xcore.lo_q)", "v(xcore.lo_qb)"))
 DIVIDER = (("v(i)", "v(ib)"), ("v(q)", "v(qb)"))
@@ -38,14 +39,12 @@ def pair_gaps(time, first, second, level, start, stop):
     return np.array(gaps)
 
 
-def quadrature_error(time, waves, pairs, start, stop):
+def quadrature_error(time, waves, pairs, start, stop, supply):
     """Phase of the Q pair's LO fundamental less the I pair's, less 90 degrees."""
     (i_p, i_n), (q_p, q_n) = pairs
-    wave_i = phasor(time, column(waves, i_p) - column(waves, i_n), CARRIER_HZ, start, stop)
-    wave_q = phasor(time, column(waves, q_p) - column(waves, q_n), CARRIER_HZ, start, stop)
-    if min(abs(wave_i), abs(wave_q)) < 1e-6:
-        raise MeasureError("no LO fundamental")
-    return wrap_degrees(np.degrees(np.angle(wave_q / wave_i)) - 90.0)
+    lo_i = column(waves, i_p) - column(waves, i_n)
+    lo_q = column(waves, q_p) - column(waves, q_n)
+    return 360.0 * LO_HZ * phase_skew(time, lo_i, lo_q, start, stop, supply)
 
 
 def main(argv=None):
@@ -66,9 +65,10 @@ def main(argv=None):
         level = turn_on_level(column(sweep, "v(rep_g)"), column(sweep, "rep_id"), args.criterion)
         gaps = np.concatenate([pair_gaps(time, column(waves, a), column(waves, b), level, args.start, args.stop)
                                for a, b in PAIRS])
-        gates = quadrature_error(time, waves, PAIRS, args.start, args.stop)
-        divider = quadrature_error(time, waves, DIVIDER, args.start, args.stop)
-    except MeasureError as error:
+        supply = float(os.environ["SIGNOFF_VDD"])
+        gates = quadrature_error(time, waves, PAIRS, args.start, args.stop, supply)
+        divider = quadrature_error(time, waves, DIVIDER, args.start, args.stop, supply)
+    except (MeasureError, KeyError, ValueError) as error:
         print(f"measure error: {error}", file=sys.stderr)
         return 1
     print(f"turn_on_v = {level:.4f}")

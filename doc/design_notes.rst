@@ -92,7 +92,7 @@ LO pairs conducting together
    chain, which guaranteed the gap at the gates but made it 161 ps at tt and 258 ps at ss_cold. Each
    driver is now a NAND of its divider phase and its partner's NAND output, then the output inverter, so
    a gate rises only after its partner's has started to fall. The gap at the switch's own turn-on level
-   is one NAND delay plus the edges (92 ps at tt, 148 ps at ss_cold and 67 ps at ff_hot, extracted), and
+   is one NAND delay plus the edges (69 ps at tt, 115 ps at ss_cold and 47 ps at ff_hot, extracted), and
    the pair never conducts together.
 
 Turn-on level measured by a DC sweep
@@ -102,9 +102,17 @@ Turn-on level measured by a DC sweep
 
 LO rising edge at the limit after extraction
    The extracted LO wires carry about 10 fF each and couple 1.8 fF to their partner, and the LO rising
-   edge at ss_cold grew from 45 ps to 60 ps against the 60 ps target. The output inverter is now
-   13/4.4 µm with 6 µm NAND pullups, which gives 57 ps. A 16/5.4 µm inverter gave 53 ps but raised the
-   supply current at tt to 3.70 mA, over the 3.6 mA goal.
+   edge at ss_cold grew from 45 ps to 60 ps against the 60 ps target. A 16/5.4 µm output inverter gave
+   53 ps but raised the supply current at tt to 3.70 mA, over the 3.6 mA goal, so the inverter is
+   13/4.4 µm with 6 µm NAND pullups. The crossed-corner run then read 65.9 ps with ss transistors at 85 C
+   and 1.62 V. The saved waveforms showed MID falling in 174 ps through the NAND's two stacked 3 µm
+   nfets, which sets when the output pfet turns on, and a wider output pfet alone gave only 64.3 ps. The
+   stack is now 4.5 µm, which gives 56.6 ps there and 51.5 ps at ss_cold.
+
+Commutator R_on at 85 C
+   At the top of the loaded swing R_on read 864 Ohm with ss transistors at 85 C and 1.62 V, against the
+   800 Ohm target, because the nfet's mobility falls at 85 C with only about 0.4 V of overdrive. The
+   commutator nfets are now 3.3 µm, which gives 770 Ohm there and 713 Ohm at ss_cold.
 
 Layout script details
    Tcl's integer division made W=10 and nf=4 come out as 2 µm fingers and shorted the LO and DAC nets to
@@ -154,13 +162,22 @@ Sum pole low with the real buffer input
 Supply current over its goal
    With the wider DAC and drivers the whole circuit drew 3.70 mA at tt against the 3.6 mA goal, then
    3.64 mA with the smaller output inverter. The follower source is now 34 units and the sink 57 (from
-   36 and 60), which gives 3.54 mA. The buffer gain at 412.5 MHz moved from 0.885 to 0.881 at tt.
+   36 and 60), which gave 3.54 mA, and 3.56 mA after the crossed-corner resizing of the LO drivers and
+   commutators. The buffer gain at 412.5 MHz moved from 0.885 to 0.881 at tt.
 
-Buffer overshoot on the extracted core
-   Fed by the real DACs and the extracted mixer_core, the buffer's step overshoot is 6.3% at ff_hot,
-   against 1.5% with the mixer_core schematic in the same bench, and 10% is allowed. The extracted sum
-   nodes add 5 to 7 fF to ground and 2.7 fF between SUMP and SUMN. Which of these moves the ringing of
-   the bootstrapped follower has not been isolated, and the row holds at every corner.
+Buffer gain target out of reach within the supply
+   The 0.9 gain target of out_buffer alone is still missed at tt (0.881) and ff_hot (0.823). A copy with
+   every out_buffer device 1.3 times wider gave 0.908 at tt but only 0.856 at ff and 85 C with 1.62 V,
+   and raised the supply current to about 4.07 mA, over the 4.0 mA row. With the two earlier designs
+   (0.67 and 0.82 at ff_hot) that makes three attempts, and the row stays on the pending list with its
+   best figure. The whole-circuit sideband rows hold with 185.7 mV at worst.
+
+Buffer overshoot read from a broken operating point
+   Fed by the real DACs and the extracted mixer_core, the buffer bench read 6.3% of step overshoot at
+   ff_hot and 34.5% at ff and 85 C with 1.62 V. The gate cluster (step and tone sources, follower gate
+   and its damper) has no conductance of its own to the rest of the circuit, and KLU's operating point
+   put the gate 0.24 V off its sum node, so the step started from a disturbed state. The buffer deck now
+   uses the sparse solver, which gives 1.1% at ff_hot and 0.4% at the crossed corner.
 
 Whole circuit and benches
 -------------------------
@@ -175,7 +192,10 @@ Device bypass distorts small signals
    With device bypass on, the buffer bench's 20 mV step rang at 0.5 GHz and read three times the
    overshoot of an exact run, and the bias lines in the startup bench wandered by 1 to 2 mV from one
    code slot to the next. Bypass is off in the buffer and startup benches. It stays on in the ssb
-   record, where a 10 ps run without it gave the same figures (see the entry above).
+   record, where a 10 ps run without it gave the same figures (see the entry above). On the extracted
+   core, the worst ss_cold sample of an 8-sample ssb run (sample 6, before the crossed-corner resizing
+   of the NAND stack and the commutator nfets) was rerun with bypass off. The two agree within 0.03% in
+   wanted sideband, 0.04 dB in image rejection (37.11 and 37.07 dB) and 0.12 dB in carrier leakage.
 
 Bench duty cycle read on a grid locked to the clock
    The first duty-cycle measurement counted samples on a 1.25 ps grid, which holds exactly 1000 samples
@@ -196,5 +216,4 @@ Bench stand-ins at the old operating point
    With I_FS raised, the DAC and sum nodes sit near 0.25 V and the full-scale DAC node near 0.5 V at
    ss_cold, while the block benches still held them at 0.2 V and took R_on at 0.44 V. The buffer, LO and
    R_on benches now drive their neighbours from the real DAC pair and bias, and dac_op sets its sum
-   stand-in to I_FS·R_L/2 from its own open-circuit run. R_on at the top of the loaded swing is 735 Ohm
-   at ss_cold against the 800 Ohm target.
+   stand-in to I_FS·R_L/2 from its own open-circuit run.

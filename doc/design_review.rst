@@ -231,8 +231,9 @@ Review of the plan for the remaining work
    * - W6
      - ff transistors at 85 °C with res and cap high put the sum pole near 0.60 GHz.
      - Minor
-     - See the crossed-corner record.
-     - ``make crossed``.
+     - None in the circuit. ``make crossed`` reads 685 MHz there; only removing the sum MIMs met the
+       floor, which departs from the specified low-pass node, so the case stands on the pending list.
+     - ``make crossed`` (doc/records).
    * - W7
      - The benches' stand-ins held the DAC and sum nodes at the first cut's 0.2 V.
      - Minor

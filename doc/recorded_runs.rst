@@ -1,8 +1,12 @@
 Recorded runs
 =============
 
-Two make targets sweep what the locked ``ssb`` bench holds fixed. Each runs the schematic netlists at one
-nominal sample, and ``doc/records/`` keeps what it printed, with the command that made it.
+Four make targets run what the sign-off holds fixed, outside CI. ``doc/records/`` keeps what each
+printed, with the command that made it and every row value, failures too. Each record names the
+netlists it simulated in its ``Not a sign-off`` line.
+
+The ``make duty`` and ``make dclk-phase`` records were made on the first circuit (schematic netlists,
+with the LO overlap and the 0.28 V loaded swing) and have not been rerun since.
 
 CLK duty cycle (``make duty``)
 ------------------------------
@@ -44,3 +48,140 @@ The DCLK rising edge, and the code changes with it, is moved through five points
 period at tt: 0.3125, 0.8125, 1.3125, 1.8125 and 2.3125 ns after a CLK rising edge. Image rejection
 reads 47.0 to 53.1 dB and carrier leakage -48.0 to -51.6 dBc, with the wanted sideband between
 160.7 and 161.0 mV.
+
+Crossed corners (``make crossed``)
+----------------------------------
+
+The six block benches run once, without mismatch, at the crossings that the operating range allows,
+with mixer_core as its extracted layout where a bench holds it. ``scripts/crossed.toml`` adds these
+corners to the project's configuration.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - ss, 85 °C, 1.62 V
+     - ff, -40 °C, 1.98 V
+     - ff, 85 °C, 1.62 V
+     - sf, 27 °C, 1.8 V
+     - fs, 27 °C, 1.8 V
+     - ss with res and cap low
+     - ff with res and cap high
+   * - LO rise, ps (at most 60)
+     - 56.6
+     - 32.0
+     - 50.3
+     - 44.9
+     - 42.0
+     - 52.0
+     - 39.8
+   * - LO overlap, ps (at most 0)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - R_on, Ohm (at most 800)
+     - 770
+     - 269
+     - 547
+     - 396
+     - 474
+     - 469
+     - 385
+   * - Sum pole, MHz (720 to 1350)
+     - 779
+     - 946
+     - 745
+     - 903
+     - 794
+     - 1115
+     - **685**
+   * - Reconstruction pole, MHz (100 to 165)
+     - 120
+     - 129
+     - 113
+     - 126
+     - 120
+     - **171**
+     - **89**
+   * - Source, cascode margin, mV (at least 0)
+     - 98, 151
+     - 300, 483
+     - 253, 136
+     - 122, 298
+     - 273, 289
+     - 141, 144
+     - 259, 426
+   * - Buffer overshoot, % (at most 10)
+     - 0.4
+     - 1.2
+     - 0.4
+     - 0.7
+     - 0.3
+     - 0.8
+     - 0.2
+   * - Buffer gain (at least 0.9)
+     - **0.854**
+     - 0.902
+     - **0.820**
+     - **0.894**
+     - **0.838**
+     - 0.910
+     - **0.835**
+
+The divider toggles at every crossed corner, and every bias line settles within 49.5 ns. The first run of
+this sweep found four more misses, which were mended at their cause and are in the design notes: the LO
+rise at ss, 85 °C and 1.62 V (65.9 ps), R_on there (864 Ohm), and the buffer overshoot at ff, 85 °C
+(34.5% and 13.1%), which came from the bench's operating point.
+
+Three misses remain and stand on the pending list. The sum pole falls to 685 MHz with ff transistors at
+85 °C and res and cap high, where the follower's input capacitance (69 fF at 85 °C against 45 fF at
+ss_cold) and R_S are both high. On the extracted core the same case reads about 4% lower. Only removing
+the sum MIMs met the floor at every corner, and that would depart from the specification's low-pass
+node with cap_mim_m3_1. The reconstruction pole is R_L times the reconstruction MIM, whose spread
+between these two passive corners (1.93) is wider than the 100 to 165 MHz window (1.65), so no single MIM
+size holds both. The buffer gain misses at five crossed corners as it does at tt and ff_hot.
+
+Mismatch (``make mismatch``)
+----------------------------
+
+The ``ssb`` bench runs with 32 fixed-seed mismatch samples at ss_cold and at ff_hot, with the extracted
+mixer_core. The records keep every sample's row values, the I/Q swing and phase errors at the DAC nodes
+and the LO phase error at the TG gates among them. The loaded-swing and bench-duty rows hold at tt
+alone and are printed at these corners only because the command names the corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, worst of 32 samples
+     - ss_cold
+     - ff_hot
+   * - Image rejection (at least 30 dB; goal 36 dB)
+     - 34.6 dB (sample 9)
+     - 39.3 dB (sample 9)
+   * - Carrier leakage (at most -30 dBc; goal -36 dBc)
+     - -38.4 dBc (sample 22)
+     - -43.0 dBc (sample 22)
+   * - Wanted sideband (at least 120 mV; goal 160 mV)
+     - 225.9 mV (sample 10)
+     - 184.6 mV (sample 10)
+   * - LO phase error at the TG gates, spread (σ)
+     - -1.85 to 1.86° (0.79°)
+     - -0.72 to 0.64° (0.28°)
+   * - I/Q swing error at the DAC nodes, spread (σ)
+     - -0.82 to 1.19% (0.46%)
+     - -0.74 to 1.05% (0.39%)
+   * - I/Q phase error at the DAC nodes, spread
+     - -0.20 to 0.26°
+     - -0.12 to 0.16°
+
+Every row holds in all 64 samples. The image-rejection goal of 36 dB, which the sign-off judges on its
+own 8 samples a corner (worst 37.6 dB), is missed by two of the 32 samples at ss_cold: 34.6 dB in sample
+9 and 35.1 dB in sample 30. In both the LO phase error at the TG gates is about 1.85°, with under 0.5% of
+swing error, so the LO timing mismatch sets the image at the slow corner. Its σ of 0.79° at ss_cold is
+above the 0.5° that the image budget's mismatch line (1.5° as 3σ) allows, and it falls to 0.28° at
+ff_hot, where the edges are faster. Of the 0.79°, an 8-sample run of the ``lo_edges`` bench at ss_cold
+put about 0.3° (σ) at the divider's outputs and the rest in the LO drivers.

@@ -1,82 +1,72 @@
 Run cost
 ========
 
-Every whole-circuit bench simulates the transistor netlist of the whole modulator, with the logic as
-the kit's standard cells, about 1,000 MOS devices in all. A record ends at settling plus exactly 80 ns:
-the ``ssb`` bench runs to 100 ns and the ``startup`` bench to 160 ns, and ``trim`` runs the ``ssb``
-record three times. Each run uses one ngspice thread, KLU and a 20 ps maximum step. Device bypass is on in
-the ``ssb`` record and off in the ``startup`` record, where it disturbs the bias-line settling figures.
+Every whole-circuit bench simulates the whole modulator with mixer_core as its extracted layout, the
+other analog blocks as schematics and the logic as the kit's standard cells, about 1,000 MOS devices
+in all. A record ends at settling plus exactly 80 ns: the ``ssb`` bench runs to 100 ns and the
+``startup`` bench to 160 ns. The ``trim`` bench runs two records: one of 190 ns that measures the
+carrier at zero offset and again with the I codes offset by one LSB, and one of 100 ns that checks the
+trimmed carrier. Each run uses one ngspice thread, KLU and a 20 ps maximum step. Device bypass is on in
+the ``ssb`` and ``trim`` records and off in the ``startup`` and ``buffer`` benches.
 
-Cost of one run
----------------
+Cost of each bench in the sign-off
+----------------------------------
 
-CPU seconds of one nominal run with nothing else loading the machine, from ``/usr/bin/time`` around
-``signoff sim signoff/iqmod.toml BENCH --corner CORNER --samples 0``, and the wall seconds of the same
-runs inside the whole ``signoff run`` on 8 cores, where eight runs share the machine. Schematic netlists.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Bench
-     - tt, alone (CPU s)
-     - ss_cold, alone (CPU s)
-     - ff_hot, alone (CPU s)
-     - In the whole run, per run (wall s)
-   * - ssb
-     - 166
-     - 165
-     - 185
-     - 149 to 180
-   * - startup
-     - 310
-     - 305
-     - 328
-     - 281 to 312
-   * - trim (three ssb records)
-     - 502 (an earlier netlist)
-     - not run alone
-     - not run alone
-     - 492 to 561
-   * - buffer, dac_op, divider, lo_edges, switch_ron together
-     - 80
-     - 80
-     - 80
-     - under 40 each
-
-The startup bench takes 305 to 328 CPU seconds, which is over the target of 4 CPU minutes a run. Its
-160 ns record is fixed by the bench definition, a larger step moved the wanted sideband by 2%, and
-device bypass spoils its settling figures (see the design notes), so the overrun is recorded here
-rather than traded for accuracy. The ssb record stays under the target at every corner.
-
-Runs of a whole sign-off
-------------------------
+Seconds of one run, read from the start and end of each run's log inside one whole
+``signoff run signoff/iqmod.toml`` on 8 cores, where up to eight runs share the machine. Each run is
+one ngspice process on one core, so the figures are close to CPU seconds.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Runs
-     - CPU s, from the table
+     - Seconds a run, worst
+     - Seconds in all
    * - ssb, 8 samples at three corners and the nominal tt run
      - 25
-     - 4,300
+     - 129
+     - 2,894
+   * - trim, 2 samples at three corners, two records each
+     - 6
+     - 311
+     - 1,726
    * - startup, nominal at three corners
      - 3
-     - 940
-   * - trim, 2 samples at three corners, three records each
-     - 18
-     - 3,100
-   * - the LO-swap fault, startup at tt
-     - 1
-     - 310
-   * - block benches at three corners, and logic_sim
-     - 16
-     - 250
+     - 260
+     - 764
+   * - lo_edges (divider, both DACs and bias with the extracted core)
+     - 3
+     - 57
+     - 150
+   * - buffer (both DACs and bias with the extracted core)
+     - 3
+     - 38
+     - 104
+   * - dac_op, divider, switch_ron and logic_sim
+     - 10
+     - 22
+     - 97
    * - Total
-     - 63
-     - 8,900
+     - 50
+     -
+     - 5,735
 
-On 8 cores that projects to about 19 minutes. The measured ``make test`` on this machine, with the
-unit tests and the logic bench, took 1,492 s of wall time (25 minutes) and 8,500 CPU seconds. The
-difference from the projection is the load of eight simultaneous runs and the last wave of runs, which
-leaves cores idle.
+The spec check took 787 s of wall time and the fault phase 188 s: the LO-swap fault reruns the
+``startup`` bench at tt alone. The whole ``signoff run signoff/iqmod.toml`` took 16 minutes 16 seconds
+of wall time and 5,788 CPU seconds. ``signoff run signoff/mixer_core.toml`` (DRC in KLayout and Magic,
+LVS, extraction, the skew bench at three corners and the layout fault) took 14 s of wall time and 38 CPU
+seconds. With the netlists, the logic synthesis, the layout and the unit tests, ``make test`` takes
+about 18 minutes on 8 cores, under the 30-minute aim. On a machine with 2 cores the same run would take
+about four times as long.
+
+The ``startup`` bench is still over the target of 4 CPU minutes a run (260 s at its slowest corner).
+Its 160 ns record is fixed by the bench definition and device bypass spoils its settling figures, so
+the overrun is recorded here rather than traded for accuracy.
+
+Recorded sweeps
+---------------
+
+``make crossed`` runs the six block benches once at each of seven crossed corners, 42 runs in about
+900 CPU seconds (6 minutes at -j 6). ``make mismatch`` runs the ``ssb`` bench with 32 samples at
+ss_cold and at ff_hot, 66 runs in about 8,000 CPU seconds. Neither is part of CI.

@@ -77,8 +77,8 @@ def test_quadrature_error_sign_and_size():
         "v(xcore.lo_q)": phase(time, -625e-12 + late, 625e-12 + late),
         "v(xcore.lo_qb)": phase(time, 625e-12 + late, 1875e-12 + late),
     }
-    error = lo_timing.quadrature_error(time, waves, lo_timing.PAIRS, 2.5e-9, 10e-9)
+    error = lo_timing.quadrature_error(time, waves, lo_timing.PAIRS, 2.5e-9, 10e-9, VDD)
     assert error == pytest.approx(-1.0, abs=0.02)
     waves["v(xcore.lo_q)"], waves["v(xcore.lo_qb)"] = waves["v(xcore.lo_qb)"], waves["v(xcore.lo_q)"]
-    swapped = lo_timing.quadrature_error(time, waves, lo_timing.PAIRS, 2.5e-9, 10e-9)
-    assert swapped == pytest.approx(179.0, abs=0.02)
+    swapped = lo_timing.quadrature_error(time, waves, lo_timing.PAIRS, 2.5e-9, 10e-9, VDD)
+    assert abs((swapped - 179.0 + 180.0) % 360.0 - 180.0) < 0.02

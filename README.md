@@ -13,7 +13,7 @@ amplifier, so the conversion gain is set by resistor ratios and the LO waveform.
 ```
  I[6:0] ─┐                 ┌─ iq_dac (I) ── DAC_IP/IN ─┐
  Q[6:0] ─┤ iqmod_logic ────┤                           ├─ mixer_core ── SUMP/SUMN ── out_buffer ── OUTP/OUTN
- DCLK  ──┘  (decoder,      └─ iq_dac (Q) ── DAC_QP/QN ─┘   (lo_driver ×4,                           (0.5 pF each)
+ DCLK  ──┘  (decoder,      └─ iq_dac (Q) ── DAC_QP/QN ─┘   (drawn: lo_driver ×4,                    (0.5 pF each)
              22 flops)                                       switch_quad)
  CLK/CLKB ── quad_divider ── LO_I, LO_IB, LO_Q, LO_QB ──────────┘
  IREF ────── bias ── VBP, VBPC (DACs), VBO, VBN (buffer)
@@ -21,50 +21,75 @@ amplifier, so the conversion gain is set by resistor ratios and the LO waveform.
 
 ## Results
 
-Every figure below comes from the schematic netlists in ngspice (no block is drawn yet) and was made
-by `make test`, which runs `signoff run signoff/iqmod.toml`. Rows with samples hold at every corner
-(tt, ss_cold and ff_hot) and in each of 8 fixed-seed mismatch samples at each corner. The worst value
-is given, with where it fell.
+The figures below come from `signoff run signoff/iqmod.toml` and `signoff run signoff/mixer_core.toml`,
+the two runs that `make test` makes. mixer_core (the four LO drivers and the switch quad) is simulated as its
+extracted layout in every bench that holds it. The other blocks are simulated as their schematic
+netlists, as the specification has them stay schematic. Rows with samples hold at every corner (tt,
+ss_cold and ff_hot) and in each of 8 fixed-seed mismatch samples at each corner. The worst value is
+given, with where it fell.
 
 | Row | Limit | Worst value | Where | Status |
 |---|---|---|---|---|
-| Wanted sideband from power-up, tt (function_tt) | at least 120 mV | 160.8 mV | tt | met |
-| Wanted sideband from power-up (function) | at least 120 mV | 139.9 mV | ff_hot | met |
-| Image rejection before trim | at least 30 dB | 33.1 dB | ss_cold, sample 3 | met |
-| Carrier leakage before trim | at most -30 dBc | -41.2 dBc | ss_cold, sample 4 | met |
-| Single-sideband output, 0.5 pF per side | at least 120 mV | 135.5 mV | ff_hot, sample 6 | met |
-| Supply current, tt, 1.8 V, 27 °C | at most 4.0 mA | 3.17 mA | tt | met |
-| Output buffer step overshoot | at most 10% | 2.7% | ff_hot | met |
+| Wanted sideband from power-up, tt (function_tt) | at least 120 mV | 225.9 mV | tt | met, extracted core |
+| Wanted sideband from power-up (function) | at least 120 mV | 192.2 mV | ff_hot | met, extracted core |
+| Image rejection before trim | at least 30 dB | 37.6 dB | ss_cold, sample 7 | met, extracted core |
+| Carrier leakage before trim | at most -30 dBc | -40.4 dBc | ss_cold, sample 4 | met, extracted core |
+| Single-sideband output, 0.5 pF per side | at least 120 mV | 185.7 mV | ff_hot, sample 6 | met, extracted core |
+| Supply current, tt, 1.8 V, 27 °C | at most 4.0 mA | 3.56 mA | tt | met, extracted core |
+| Output buffer step overshoot | at most 10% | 1.1% | ff_hot | met, extracted core |
 | Logic bench failures, unknown outputs after reset | 0 | 0, 0 | RTL and gate netlist | met |
-| Carrier leakage after trim (stretch) | at most -40 dBc | -53.2 dBc | ss_cold, sample 1 | met |
+| Carrier leakage after trim (stretch) | at most -40 dBc | -52.2 dBc | ss_cold, sample 1 | met, extracted core |
 | EVM, model agreement, logic slack and routing | | not built yet | | pending |
 
+The configuration also holds margin goals on the locked rows, worst of every corner and sample: image
+rejection at least 36 dB, carrier leakage at most -36 dBc, wanted sideband at least 160 mV and supply
+current at most 3.6 mA. All four are met in the same run.
+
+The drawn core has a configuration of its own, `signoff/mixer_core.toml`, which ends `SIGNOFF PASS`:
+zero DRC errors in the kit's KLayout deck and Magic's full rules, an LVS match, and an I/Q timing skew
+of 0.0005 ps at most (limit 2 ps) on the extracted core at the three corners, without mismatch. The
+layout is 3,944 µm² and is drawn by `layout/mixer_core.tcl`.
+
+![mixer_core layout](doc/mixer_core_layout.png)
+
+The picture is drawn by `scripts/layout_png.py` from the GDS that `layout/mixer_core.tcl` writes. I is on
+the left and Q on the right, the LO drivers along the top, the commutators below them, then the
+interdigitated sum resistors with a dummy at each end and the sum MIM units at the bottom.
+
 The configuration adds rows for the block targets that these rows rest on. They run at the three
-corners without mismatch.
+corners without mismatch, on the extracted core where the bench holds it.
 
 | Block row | Limit | Worst value | Where | Status |
 |---|---|---|---|---|
-| DAC reconstruction pole | 100 to 165 MHz | 102.7 to 160.0 MHz | ss_cold, ff_hot | met |
-| DAC source and cascode saturation margin | at least 0 mV | 134 mV, 146 mV | ss_cold | met |
-| Bias lines within 1 mV after VDD reaches 1.62 V | at most 50 ns | 43.7 ns (VBN) | ff_hot | met |
+| DAC reconstruction pole | 100 to 165 MHz | 101.8 to 154.8 MHz | ss_cold, ff_hot | met |
+| DAC source and cascode saturation margin | at least 0 mV | 140 mV, 133 mV | ss_cold | met |
+| Loaded full-scale DAC swing, tt | 400 to 440 mV | 416 mV | tt | met |
+| Bias lines within 1 mV after VDD reaches 1.62 V | at most 50 ns | 47.6 ns (VBPC) | ff_hot | met |
 | Divider toggles on a 1.2 GHz clock | toggles | toggles | every corner | met |
-| LO edges at the TG gates, 10 to 90% | at most 60 ps | 45.2 ps | ss_cold | met |
-| Commutator on-resistance at 0.44 V | at most 800 Ohm | 597 Ohm | ss_cold | met |
-| Sum-node pole with the buffer as load | 0.72 to 1.35 GHz | 838 to 851 MHz | ss_cold, ff_hot | met |
+| LO edges at the TG gates, 10 to 90% | at most 60 ps | 51.5 ps | ss_cold | met |
+| Conduction overlap of a commutator pair | at most 0 ps | 0 ps (gap 47 ps or more) | ff_hot | met |
+| Commutator on-resistance at the top of the loaded swing | at most 800 Ohm | 713 Ohm | ss_cold | met |
+| Sum-node pole with the buffer as load | 0.72 to 1.35 GHz | 849 to 869 MHz | ss_cold, ff_hot | met |
 | Output buffer gain at 412.5 MHz | at least 0.9 | 0.823 | ff_hot | pending |
 | Mid-swing duty cycle of the bench's CLK | 50 ± 0.05% | 50.001% | tt | met |
 
+The `ssb` bench also prints, from the same run, the I/Q swing and phase errors at the DAC nodes and the
+LO phase error at the TG gates, as printed stretch rows with their budget lines of 1.5% and 1.5°. The
+worst values are 1.19%, 0.20° and 1.33°, all at ss_cold.
+
 The pending list, `signoff/pending`, names everything that is not built yet: the real-number model and
-its rows, the logic's place-and-route flow, the sideband-select input, the mixer_core layout with its
-extracted benches, the datasheet and three planted faults. It also holds the buffer gain, which misses
-its block target while the whole-circuit rows hold. `make test` ends with `SIGNOFF OPEN` for that
-reason. The documents in `doc/` give the Design review, the Design notes and the Run cost of each
-bench, and `doc/records/` keeps what the recorded sweeps `make duty` and `make dclk-phase` printed.
+its rows, the logic's place-and-route flow, the sideband-select input, the datasheet and two planted
+faults. It also holds the buffer gain, which misses its block target while the whole-circuit rows
+hold, and the block targets that two crossed corners miss (see Recorded runs). `make test` ends with
+`SIGNOFF OPEN` for these reasons. The documents in `doc/` give the Design review, the Design notes and
+the Run cost of each bench, and `doc/records/` keeps what the recorded sweeps printed (`make duty`,
+`make dclk-phase`, `make crossed` and `make mismatch`).
 
 ## Getting started
 
-The machine needs ngspice, xschem, Yosys (with read_slang), Icarus Verilog, Magic, netgen, the SKY130
-kit under `$PDK_ROOT`, and the project's sign-off command `signoff`. The last line that `signoff run`
+The machine needs ngspice, xschem, Yosys (with read_slang), Icarus Verilog, Magic, netgen, KLayout, the
+SKY130 kit under `$PDK_ROOT`, and the project's sign-off command `signoff`, a tool that the project
+needs and does not contain. The last line that `signoff run`
 prints is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
 failed stands on the pending list, `signoff/pending`.
 
@@ -72,7 +97,7 @@ Two commands do the work:
 
 ```
 make        # netlists, logic synthesis, then the typical whole-circuit bench (ssb at tt)
-make test   # unit tests, then signoff run on signoff/iqmod.toml with the pending list
+make test   # unit tests, then signoff run on each configuration in signoff/, with the pending list
 ```
 
 `.ci/run` installs the Python packages and calls `make test`.
@@ -97,9 +122,10 @@ The output is Re{(I + jQ)·e^(jωt)}, so I = cos and Q = sin put the wanted side
 |---|---|
 | `xschem/` | leaf cells: quad_divider, lo_driver, iq_dac, switch_quad, out_buffer, bias |
 | `spice/` | hand-written levels above them: mixer_core and the top, iqmod |
+| `layout/` | the Magic script that draws mixer_core |
 | `rtl/`, `tb/` | iqmod_logic in SystemVerilog and its self-checking Icarus testbench |
 | `benches/` | ngspice decks and the measurement scripts that read their waveforms |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `scripts/` | logic synthesis, gate-netlist conversion and the recorded sweeps |
+| `signoff/` | the sign-off configurations (iqmod, mixer_core), the locked limits and the pending list |
+| `scripts/` | logic synthesis, gate-netlist conversion, the layout picture and the recorded sweeps |
 | `tests/` | unit tests of the measurement code, and planted faults in `tests/faults/` |
 | `doc/` | design review, design notes and recorded runs |
