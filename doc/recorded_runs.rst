@@ -183,5 +183,6 @@ own 8 samples a corner (worst 37.6 dB), is missed by two of the 32 samples at ss
 9 and 35.1 dB in sample 30. In both the LO phase error at the TG gates is about 1.85°, with under 0.5% of
 swing error, so the LO timing mismatch sets the image at the slow corner. Its σ of 0.79° at ss_cold is
 above the 0.5° that the image budget's mismatch line (1.5° as 3σ) allows, and it falls to 0.28° at
-ff_hot, where the edges are faster. Of the 0.79°, an 8-sample run of the ``lo_edges`` bench at ss_cold
-put about 0.3° (σ) at the divider's outputs and the rest in the LO drivers.
+ff_hot, where the edges are faster. Of the 0.79°, an 8-sample run of the ``lo_edges`` bench at ss_cold,
+made before the NAND stack was widened for the crossed corners, put about 0.3° (σ) at the divider's
+outputs and the rest in the LO drivers.
