@@ -56,7 +56,7 @@ VBN overshoot
 Loaded swing short of 0.4 V
    With the LO overlap removed the running commutators still load each DAC node to 0.81 of its
    open-circuit swing, so I_FS of 397 µA gave 324 mV of loaded full scale at tt. I_FS is now 518 µA,
-   which gives 419 mV on the extracted core at tt.
+   which gives 416 mV on the extracted core at tt.
 
 Wider DAC fingers did not scale the current
    Widening each DAC unit source from 1.2 to 1.6 µm raised I_FS by only 21% instead of 33%, because the

@@ -158,7 +158,7 @@ bench at ss_cold with the DAC nodes, sum nodes and LO gates saved, nominal and w
      - The DAC swing loaded by the running commutators was 276 mV at ss_cold against the 400 mV that the
        specification sets at each DAC.
      - Serious
-     - The overlap is gone and I_FS is 518 µA at tt, which gives about 419 mV of loaded full scale.
+     - The overlap is gone and I_FS is 518 µA at tt, which gives 416 mV of loaded full scale in the sign-off run.
      - Row dac_swing_loaded on ``ssb`` dac_swing_mv at tt; ssb_amplitude and supply_current; the
        margin goals on them.
    * - V3
