@@ -41,7 +41,7 @@ xrep rep_d rep_g dac_ip 0 sky130_fd_pr__nfet_01v8 L=0.15 W=3.3 nf=1 ad=0.957 as=
 
 .control
 set noaskquit
-save v(i) v(ib) v(q) v(qb) v(clk) v(xcore.lo_i) v(xcore.lo_ib) v(xcore.lo_q) v(xcore.lo_qb) v(dac_ip) v(dac_in) v(dac_qp) v(dac_qn) v(rep_g) vrep_d#branch vsup#branch
+save v(i) v(ib) v(q) v(qb) v(clk) v(xcore.lo_i) v(xcore.lo_ib) v(xcore.lo_q) v(xcore.lo_qb) v(rep_g) vrep_d#branch vsup#branch
 tran 1p 15n
 
 let supply = maximum(v(clk))
