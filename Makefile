@@ -10,7 +10,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 LOGIC := build/logic/iqmod_logic.spice build/logic/iqmod_logic.v
 CONFIG := signoff/iqmod.toml
 
-.PHONY: all build netlist logic typical test unit signoff duty dclk-phase crossed mismatch picture cost clean
+.PHONY: all build netlist logic typical test unit signoff duty dclk-phase crossed mismatch picture plots flow cost clean
 
 all: build typical
 
@@ -94,6 +94,14 @@ dclk-phase: build
 PYTHON_EXE ?= python3
 picture: build/layout/mixer_core.gds
 	$(PYTHON_EXE) scripts/layout_png.py $< doc/mixer_core_layout.png
+
+# Datasheet plots from the runs of the last sign-off, made by hand after `make signoff`
+plots:
+	$(PYTHON) scripts/datasheet_plots.py --runs build/signoff/iqmod/spec --out doc/plots
+
+# The logic through the stock OpenROAD flow on its own, outside the sign-off run
+flow: build/logic/iqmod_logic.v
+	bash scripts/logic_flow.sh
 
 # Block benches once at the crossings of process, supply, temperature and passives
 CROSSED := ss_hot_lv ff_cold_hv ff_hot_lv sf fs ss_cold_rc_low ff_hot_rc_high

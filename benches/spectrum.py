@@ -13,8 +13,8 @@ CARRIER_HZ = 400e6
 BASEBAND_HZ = 12.5e6
 SAMPLE_HZ = 100e6
 POINTS = 16000
-DAC_NODES = ("xdut.dac_ip", "xdut.dac_in", "xdut.dac_qp", "xdut.dac_qn")
-LO_NODES = ("xdut.xmix.lo_i", "xdut.xmix.lo_ib", "xdut.xmix.lo_q", "xdut.xmix.lo_qb")
+DAC_NODES = ("xdut.xanalog.dac_ip", "xdut.xanalog.dac_in", "xdut.xanalog.dac_qp", "xdut.xanalog.dac_qn")
+LO_NODES = ("xdut.xanalog.xmix.lo_i", "xdut.xanalog.xmix.lo_ib", "xdut.xanalog.xmix.lo_q", "xdut.xanalog.xmix.lo_qb")
 
 
 class MeasureError(Exception):

@@ -37,14 +37,14 @@ cloadp OUTP 0 0.5p
 cloadn OUTN 0 0.5p
 
 * Divider state at t=0
-.ic v(xdut.xdiv.master)={vdd} v(xdut.xdiv.master_b)=0 v(xdut.xdiv.slave)=0 v(xdut.xdiv.slave_b)={vdd}
+.ic v(xdut.xanalog.xdiv.master)={vdd} v(xdut.xanalog.xdiv.master_b)=0 v(xdut.xanalog.xdiv.slave)=0 v(xdut.xanalog.xdiv.slave_b)={vdd}
 
 .tran 20p {t_stop}
 .save v(OUTP) v(OUTN) v(CLK) i(vdd)
 
 * DAC nodes and the LO at the TG gates, for the I/Q balance of the same record
-.save v(xdut.dac_ip) v(xdut.dac_in) v(xdut.dac_qp) v(xdut.dac_qn)
-.save v(xdut.xmix.lo_i) v(xdut.xmix.lo_ib) v(xdut.xmix.lo_q) v(xdut.xmix.lo_qb)
+.save v(xdut.xanalog.dac_ip) v(xdut.xanalog.dac_in) v(xdut.xanalog.dac_qp) v(xdut.xanalog.dac_qn)
+.save v(xdut.xanalog.xmix.lo_i) v(xdut.xanalog.xmix.lo_ib) v(xdut.xanalog.xmix.lo_q) v(xdut.xanalog.xmix.lo_qb)
 .control
 run
 meas tran supply_a avg i(vdd) from=20n to=100n
@@ -52,7 +52,7 @@ let supply_ma = -1000*supply_a
 echo "supply_ma = $&supply_ma"
 set wr_singlescale
 set wr_vecnames
-wrdata ssb.dat v(outp) v(outn) v(clk) v(xdut.dac_ip) v(xdut.dac_in) v(xdut.dac_qp) v(xdut.dac_qn) v(xdut.xmix.lo_i) v(xdut.xmix.lo_ib) v(xdut.xmix.lo_q) v(xdut.xmix.lo_qb)
+wrdata ssb.dat v(outp) v(outn) v(clk) v(xdut.xanalog.dac_ip) v(xdut.xanalog.dac_in) v(xdut.xanalog.dac_qp) v(xdut.xanalog.dac_qn) v(xdut.xanalog.xmix.lo_i) v(xdut.xanalog.xmix.lo_ib) v(xdut.xanalog.xmix.lo_q) v(xdut.xanalog.xmix.lo_qb)
 quit
 .endc
 .end

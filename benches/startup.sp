@@ -38,12 +38,12 @@ cloadp OUTP 0 0.5p
 cloadn OUTN 0 0.5p
 
 .tran 20p 160n uic
-.save v(OUTP) v(OUTN) v(xdut.VBP) v(xdut.VBPC) v(xdut.VBO) v(xdut.VBN)
+.save v(OUTP) v(OUTN) v(xdut.xanalog.VBP) v(xdut.xanalog.VBPC) v(xdut.xanalog.VBO) v(xdut.xanalog.VBN)
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata startup.dat v(outp) v(outn) v(xdut.vbp) v(xdut.vbpc) v(xdut.vbo) v(xdut.vbn)
+wrdata startup.dat v(outp) v(outn) v(xdut.xanalog.vbp) v(xdut.xanalog.vbpc) v(xdut.xanalog.vbo) v(xdut.xanalog.vbn)
 quit
 .endc
 .end

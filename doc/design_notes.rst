@@ -217,3 +217,64 @@ Bench stand-ins at the old operating point
    ss_cold, while the block benches still held them at 0.2 V and took R_on at 0.44 V. The buffer, LO and
    R_on benches now drive their neighbours from the real DAC pair and bias, and dac_op sets its sum
    stand-in to I_FS·R_L/2 from its own open-circuit run.
+
+Model and logic
+---------------
+
+Divider metastable in the AC operating point
+   The first parameter deck took the DAC and sum-node poles from AC runs of the whole analog part with
+   the LO stopped. At ss_cold, without mismatch, ngspice settled the divider's holding latch at a
+   metastable point (master 0.49 V, slave 0.74 V) despite a node set, so LO_I and LO_IB both sat at
+   0.91 V, the I pair barely conducted and no sum-node pole was found. In one ss_cold sample the same
+   fault read a sum pole of 128 MHz and a path gain of 2.5. The poles now come from a second deck in
+   which sources hold the LO drivers' inputs, so the drivers, the core and the buffer have one
+   operating point.
+
+Sum pole read through the DAC-node shelf
+   The first sum-pole figure was the roll-off of the sum node against the driven DAC node. The other
+   three paths end on DAC nodes whose impedance falls from R_L to the MIM near 100 MHz, so the curve
+   carried a shelf and read 680 MHz at ss_cold. The model's F_SUM is now taken with every DAC port of a
+   second core held at the DAC common mode, where the MIMs put them at the LO frequency (796 MHz).
+
+Stale resistor current in a transient
+   R_L was first read as the mean node voltage over the mean current of its body resistor in the
+   transient. ngspice does not update a resistor's current vector at every time point, and the ratio
+   wandered from 926 to 1027 Ohm on one resistor. R_L and the cell currents are now read at the
+   operating point of each set of codes, where they are exact.
+
+Model sideband read from its own samples
+   A single-bin DFT of the model's 6.4 GHz samples folds LO harmonics 15 and 17 onto the sideband and
+   reads it 1.3% high, and linear interpolation before the DFT reads it 1.4% low. The model bench runs
+   its tone at half the step (0.4% folding) and takes the DFT on the samples themselves.
+
+Model output unknown with known switch lines
+   In Icarus 13, $isunknown of the concatenated switch buses returned 1 with every line known, so the
+   model's outputs stayed NaN. The model tests each bus on its own.
+
+Reset missed by a two-state simulator
+   With rst_n starting at X, reset acts only on the X-to-0 edge, which Verilator does not see, and its
+   registers started at code 0. The model testbench starts rst_n at 1 and drops it at time 0.
+
+Root-raised-cosine filter cut too short
+   Cut at a span of 10 symbols, the transmit and receive filters left 0.7% EVM on an ideal record,
+   because the cut falls where the tails are largest. A span of 12 symbols leaves 0.06%.
+
+Slack rounded to zero
+   The flow script first printed slacks with four decimals, so a setup slack of -0.04 ps read -0.0000
+   and would have met a row of at least 0 ns. Slacks are now printed to six significant digits, and a
+   timing key that appears twice in a metrics file is refused.
+
+Gate netlist of a decode with a constant line
+   With the thermometer decode off by one, synthesis ties one switch line high with a conb_1 cell
+   whose LO pin stays unconnected, and the SPICE conversion of the gate netlist stops on it. The logic
+   fault therefore rebuilds the Verilog gate netlist alone, which is what the logic bench reads.
+
+Switch lines skewed by flop type
+   The registers that reset to 1 are set-type flops (dfstp), slower from clock to output than the
+   reset-type flops (dfrtp). After the flow the 22 lines reach the DACs between 1.49 and 2.14 ns after
+   DCLK at the slow corner. No row bounds it, and it adds to the DAC's glitch energy. It is not changed.
+
+Weak second circuit fault
+   The first candidate for the second circuit fault, the Q DAC's cascode gates tied to VBP, moved the
+   Q DAC step by only 0.48% at tt, inside the 1% balance row. The fault that went in swaps VBP and VBPC
+   at the Q DAC, which a designer can do by transposing two ports, and moves the step by 52%.

@@ -7,21 +7,11 @@ xlogic DCLK RST_N I0 I1 I2 I3 I4 I5 I6 Q0 Q1 Q2 Q3 Q4 Q5 Q6
 + SWI0 SWI1 SWI2 SWI3 SWI4 SWI5 SWI6 SWI7 SWI8 SWI9 SWI10
 + SWQ0 SWQ1 SWQ2 SWQ3 SWQ4 SWQ5 SWQ6 SWQ7 SWQ8 SWQ9 SWQ10 VDD VSS iqmod_logic
 
-* DACs, unary lines first
-xdaci SWI4 SWI5 SWI6 SWI7 SWI8 SWI9 SWI10 SWI0 SWI1 SWI2 SWI3 DAC_IP DAC_IN VBP VBPC VDD VSS iq_dac
-xdacq SWQ4 SWQ5 SWQ6 SWQ7 SWQ8 SWQ9 SWQ10 SWQ0 SWQ1 SWQ2 SWQ3 DAC_QP DAC_QN VBP VBPC VDD VSS iq_dac
+* Analog blocks
+xanalog SWI0 SWI1 SWI2 SWI3 SWI4 SWI5 SWI6 SWI7 SWI8 SWI9 SWI10
++ SWQ0 SWQ1 SWQ2 SWQ3 SWQ4 SWQ5 SWQ6 SWQ7 SWQ8 SWQ9 SWQ10 CLK CLKB IREF OUTP OUTN VDD VSS iqmod_analog
 
-* Bias
-xbias IREF VBP VBPC VBO VBN VDD VSS bias
-
-* Quadrature LO and commutators
-xdiv CLK CLKB LO_I LO_IB LO_Q LO_QB VDD VSS quad_divider
-xmix LO_I LO_IB LO_Q LO_QB DAC_IP DAC_IN DAC_QP DAC_QN SUMP SUMN VDD VSS mixer_core
-
-* Output buffer
-xbuf SUMP SUMN OUTP OUTN VBO VBN VDD VSS out_buffer
-
-* Wire loads between blocks
+* Wire loads of the switch lines
 CWSWI0 SWI0 VSS 3f
 CWSWI1 SWI1 VSS 3f
 CWSWI2 SWI2 VSS 3f
@@ -44,6 +34,28 @@ CWSWQ7 SWQ7 VSS 3f
 CWSWQ8 SWQ8 VSS 3f
 CWSWQ9 SWQ9 VSS 3f
 CWSWQ10 SWQ10 VSS 3f
+
+.ends iqmod
+
+* Analog part of the modulator, driven by the DAC switch lines
+.subckt iqmod_analog SWI0 SWI1 SWI2 SWI3 SWI4 SWI5 SWI6 SWI7 SWI8 SWI9 SWI10
++ SWQ0 SWQ1 SWQ2 SWQ3 SWQ4 SWQ5 SWQ6 SWQ7 SWQ8 SWQ9 SWQ10 CLK CLKB IREF OUTP OUTN VDD VSS
+
+* DACs, unary lines first
+xdaci SWI4 SWI5 SWI6 SWI7 SWI8 SWI9 SWI10 SWI0 SWI1 SWI2 SWI3 DAC_IP DAC_IN VBP VBPC VDD VSS iq_dac
+xdacq SWQ4 SWQ5 SWQ6 SWQ7 SWQ8 SWQ9 SWQ10 SWQ0 SWQ1 SWQ2 SWQ3 DAC_QP DAC_QN VBP VBPC VDD VSS iq_dac
+
+* Bias
+xbias IREF VBP VBPC VBO VBN VDD VSS bias
+
+* Quadrature LO and commutators
+xdiv CLK CLKB LO_I LO_IB LO_Q LO_QB VDD VSS quad_divider
+xmix LO_I LO_IB LO_Q LO_QB DAC_IP DAC_IN DAC_QP DAC_QN SUMP SUMN VDD VSS mixer_core
+
+* Output buffer
+xbuf SUMP SUMN OUTP OUTN VBO VBN VDD VSS out_buffer
+
+* Wire loads between blocks
 CWDIP DAC_IP VSS 10f
 CWDIN DAC_IN VSS 10f
 CWDQP DAC_QP VSS 10f
@@ -61,4 +73,4 @@ CWVBN VBN VSS 10f
 CWOUTP OUTP VSS 5f
 CWOUTN OUTN VSS 5f
 
-.ends iqmod
+.ends iqmod_analog

@@ -8,9 +8,9 @@ mkdir -p "$build"
 
 # Compile both views
 echo "logic_sim: compiling RTL and gate netlist" >&2
-iverilog -g2012 -o "$build/rtl.vvp" rtl/iqmod_logic.sv tb/iqmod_logic_tb.sv
+iverilog -g2012 -o "$build/rtl.vvp" rtl/iqmod_logic.sv model/iqmod_model.sv tb/iqmod_logic_tb.sv
 iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o "$build/gate.vvp" \
-    "$models/primitives.v" "$models/sky130_fd_sc_hd.v" "$build/iqmod_logic.v" tb/iqmod_logic_tb.sv
+    "$models/primitives.v" "$models/sky130_fd_sc_hd.v" "$build/iqmod_logic.v" model/iqmod_model.sv tb/iqmod_logic_tb.sv
 
 # Run each and add up what the bench counts
 failures=0
@@ -18,7 +18,7 @@ unknowns=0
 for view in rtl gate; do
     log="$build/$view.log"
     vvp -n "$build/$view.vvp" > "$log"
-    grep '^FAIL' "$log" >&2 || true
+    grep -E '^(FAIL|sideband)' "$log" >&2 || true
     fail=$(sed -n 's/^failures = \([0-9][0-9]*\)$/\1/p' "$log")
     unknown=$(sed -n 's/^reset_unknowns = \([0-9][0-9]*\)$/\1/p' "$log")
     if [ -z "$fail" ] || [ -z "$unknown" ]; then

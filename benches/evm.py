@@ -1,0 +1,45 @@
+#!/usr/bin/env python3
+"""EVM of the model with this run's parameters, 10 Msymbol/s pi/4-QPSK with roll-off 0.5."""
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import model_params  # noqa: E402
+import model_run  # noqa: E402
+import qpsk  # noqa: E402
+
+# The logic takes code n on the DCLK rising edge at 0.3125 ns + n * 10 ns
+FIRST_CODE_S = 0.3125e-9
+
+
+def main():
+    workdir = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        # Take every parameter of this sample from one run of the blocks
+        header = open(os.environ["SIGNOFF_HEADER"]).read()
+        netlist = open(os.environ["SIGNOFF_NETLIST"]).read()
+        params = model_params.run(workdir, header, netlist)
+        model_params.write_params(os.path.join(workdir, "params.txt"), params)
+
+        # Transmit the fixed symbol sequence through the logic and the model
+        transmission = qpsk.transmit_codes()
+        codes = [(int(code_i), int(code_q)) for code_i, code_q in transmission.codes]
+        print(f"evm: {len(codes)} code pairs, {len(transmission.evaluated)} symbols judged", file=sys.stderr)
+        time, output = model_run.run_model(params, codes, workdir)
+        result = qpsk.evm_percent(time, output, transmission.symbols, transmission.evaluated, FIRST_CODE_S)
+    except (model_params.ParameterError, model_run.ModelError, qpsk.MeasureError, OSError, KeyError) as error:
+        print(f"evm: {error}", file=sys.stderr)
+        return 1
+
+    # Keep the symbol points for the datasheet's constellation
+    with open(os.path.join(workdir, "constellation.txt"), "w") as handle:
+        handle.writelines(f"{point.real:.6f} {point.imag:.6f}\n" for point in result.points)
+    print(f"evm_pct = {result.evm_pct:.4f}")
+    print(f"delay_ns = {1e9 * result.delay:.4f}")
+    for key, value in model_params.summary(params).items():
+        print(f"{key} = {value:.5g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,89 @@
+#!/usr/bin/env python3
+"""Model against transistors: parameters from block runs, then the same full-scale tone on both."""
+import math
+import os
+import subprocess
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import codes  # noqa: E402
+import model_params  # noqa: E402
+import model_run  # noqa: E402
+import spectrum  # noqa: E402
+import trim  # noqa: E402
+
+# The whole circuit's record, as the ssb bench takes it
+CIRCUIT_START, CIRCUIT_STOP = 20e-9, 100e-9
+
+# The model starts from rest; its slowest pole (the DAC's, near 100 MHz) has settled by 100 ns.
+# A DFT of the model's own samples folds the LO harmonics next to twice the update rate onto the
+# sideband, 1.3% at the default step, so the tone runs at half that step (0.4%). The window starts on
+# an update instant and spans whole steps, so the DFT takes the samples as they are.
+MODEL_STEP = 78.125e-12
+MODEL_START = 100e-9 + MODEL_STEP / 2
+MODEL_STOP = MODEL_START + 80e-9
+MODEL_PERIODS = 24
+
+
+def circuit_tone():
+    """Whole circuit with the extracted core, full-scale tone from the operating point."""
+    stop_ns = CIRCUIT_STOP * 1e9
+    with open("circuit.sp", "w") as handle:
+        handle.write(trim.deck_text("circuit", stop_ns, codes.source_text(stop_ns=stop_ns)))
+    print("model: whole circuit, full-scale tone", file=sys.stderr)
+    with open("circuit.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", "circuit.sp"], stdout=log, stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        raise spectrum.MeasureError("ngspice failed on circuit.sp, see circuit.log")
+    waves = spectrum.read_wrdata("circuit.dat")
+    time = spectrum.column(waves, "time")
+    return spectrum.ssb_figures(time, spectrum.difference(waves, "outp", "outn"), CIRCUIT_START, CIRCUIT_STOP)
+
+
+def model_tone(params):
+    """The model with the same codes, through iqmod_logic."""
+    print("model: real-number model, full-scale tone", file=sys.stderr)
+    tone = codes.tone_codes() * MODEL_PERIODS
+    settings = dict(params, STEP=MODEL_STEP)
+    time, output = model_run.run_model(settings, tone, os.path.join(os.getcwd(), "tone"), stop_ns=200)
+    points = int(round((MODEL_STOP - MODEL_START) / MODEL_STEP))
+    level = {name: abs(spectrum.phasor(time, output, freq, MODEL_START, MODEL_STOP, points))
+             for name, freq in (("wanted", 412.5e6), ("image", 387.5e6), ("carrier", 400e6))}
+    return {
+        "ssb_mv": 1e3 * level["wanted"],
+        "image_rejection_db": 20 * math.log10(level["wanted"] / max(level["image"], 1e-12)),
+        "carrier_leakage_dbc": 20 * math.log10(max(level["carrier"], 1e-12) / level["wanted"]),
+    }
+
+
+def main():
+    workdir = os.environ.get("SIGNOFF_DIR", ".")
+    os.chdir(workdir)
+    try:
+        header = open(os.environ["SIGNOFF_HEADER"]).read()
+        netlist = open(os.environ["SIGNOFF_NETLIST"]).read()
+        params = model_params.run(workdir, header, netlist)
+        model_params.write_params("params.txt", params)
+        model = model_tone(params)
+        circuit = circuit_tone()
+    except (model_params.ParameterError, model_run.ModelError, spectrum.MeasureError, OSError, KeyError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+    # Agreement on the wanted sideband, the figure that the specification compares
+    error_db = 20 * math.log10(model["ssb_mv"] / circuit["ssb_mv"])
+    print(f"ssb_error_db = {abs(error_db):.4f}")
+    print(f"ssb_error_signed_db = {error_db:.4f}")
+    print(f"circuit_ssb_mv = {circuit['ssb_mv']:.3f}")
+    print(f"circuit_image_rejection_db = {circuit['image_rejection_db']:.3f}")
+    print(f"circuit_carrier_leakage_dbc = {circuit['carrier_leakage_dbc']:.3f}")
+    print(f"model_ssb_mv = {model['ssb_mv']:.3f}")
+    print(f"model_image_rejection_db = {model['image_rejection_db']:.3f}")
+    print(f"model_carrier_leakage_dbc = {model['carrier_leakage_dbc']:.3f}")
+    for key, value in model_params.summary(params).items():
+        print(f"{key} = {value:.5g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
