@@ -24,7 +24,8 @@ CODE_SETS = (
 )
 
 # Each record starts from the operating point with the LO static. The DAC nodes settle with their
-# own pole (about 1.2 ns) once the commutators run, so two LO periods after 7.5 ns are taken.
+# own pole (1.2 ns at ff_hot to 1.9 ns at ss_cold) once the commutators run, so two LO periods after
+# 7.5 ns are taken.
 SETTLE_S = 7.5e-9
 STOP_S = 12.5e-9
 

@@ -36,9 +36,12 @@ First review
    * - R3
      - A model whose V_LSB is read on the loaded DAC node is about 2 dB low, and it had no k_sw term.
      - Serious
-     - V_LSB and V_OS are open-circuit values, k_sw comes from a mixer_core bench and G_buf from a
-       full-scale out_buffer run.
-     - Open: the model and model_agreement.
+     - V_LSB and V_OS are open-circuit values (R_L times the cell currents steered to each node, read
+       at the operating point). The commutator's loss is in each path's complex gain, taken from the
+       output phasors with the real divider and the extracted core, and G_buf from the same full-scale
+       run of out_buffer.
+     - Row model_agreement at every corner (worst 0.16 dB at ff_hot); the extraction's unit tests on
+       records with a known answer.
    * - R4
      - With the on switch's gate at 0 V a pfet_01v8 switch sits near 1.0 V at ss_cold, so the source and
        cascode leave saturation.
@@ -116,8 +119,8 @@ Second review
      - Serious
      - mixer_core is drawn, and every bench that holds it (``ssb``, ``startup``, ``trim``, ``buffer``,
        ``lo_edges``, ``divider``) simulates its extracted netlist. Its CW* estimates are removed.
-     - Every whole-circuit row on the extracted core; the benches that feed the model are open, in a
-       later issue.
+     - Every whole-circuit row on the extracted core, and the ``model_params``, ``model`` and ``evm``
+       benches, which simulate it too.
    * - S2
      - With the reconstruction pole at 250 MHz at ff_hot and the DCLK phase at which the hold-image terms
        add, the hold image reaches -43.7 dBc and the budget closes at 29.5 dB. The locked bench holds one
@@ -174,7 +177,8 @@ bench at ss_cold with the DAC nodes, sum nodes and LO gates saved, nominal and w
      - The ``ssb`` bench prints the I/Q swing and phase errors at the DAC nodes and the LO phase error at
        the TG gates from the same run as its rows, each with its own printed row.
      - Rows iq_swing_error, iq_phase_error and lo_phase_error (printed, stretch) with 8 samples at every
-       corner. Open, in a later issue: the evm bench that takes one sample's parameters in one run.
+       corner. The ``evm`` bench takes all of a sample's parameters from one ngspice run of iqmod_analog
+       with alterparam between the sets of codes (row evm, 8 samples at every corner).
    * - V5
      - CI time headed for about 40 minutes.
      - Serious
@@ -185,7 +189,7 @@ bench at ss_cold with the DAC nodes, sum nodes and LO gates saved, nominal and w
      - The output carries hold-image and LO-harmonic spurs that no row limits.
      - Minor
      - None in the circuit.
-     - Open, in a later issue: the datasheet's output spectrum.
+     - The datasheet's output spectrum with its spur table, from the ``ssb`` run at tt.
 
 Review of the plan for the remaining work
 -----------------------------------------
@@ -203,7 +207,8 @@ Review of the plan for the remaining work
      - Faults rerun their rows after every other check with the cores shared, so a fault aimed at a
        whole-circuit or model row adds 9 to 18 minutes.
      - Serious
-     - The layout fault is aimed at LVS of mixer_core, which runs in seconds.
+     - The layout fault is aimed at LVS of mixer_core, the circuit fault on the model at the
+       ``model_params`` bench at tt alone (about 25 s), and the logic fault at the logic bench.
      - The run-cost document; CI's own time.
    * - W2
      - A pair crossing exactly at mid-swing still conducts together for about 16 ps at ff_hot, where the
@@ -215,8 +220,10 @@ Review of the plan for the remaining work
    * - W3
      - The model has no term for I/Q imbalance after the DAC nodes.
      - Serious
-     - None yet.
-     - Open, in a later issue: the model, evm and model_agreement.
+     - The model carries a complex gain for each path and a carrier phasor, taken from the output
+       phasors with I alone, Q alone and both at mid-code, with the real divider and the extracted core.
+     - Rows evm and model_agreement at every corner; rows model_iq_gain_balance and
+       model_iq_phase_balance at tt.
    * - W4
      - A layout fault of one LO wire a track longer moves the skew by under 0.1 ps and is never caught.
      - Minor

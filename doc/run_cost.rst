@@ -9,12 +9,17 @@ carrier at zero offset and again with the I codes offset by one LSB, and one of 
 trimmed carrier. Each run uses one ngspice thread, KLU and a 20 ps maximum step. Device bypass is on in
 the ``ssb`` and ``trim`` records and off in the ``startup`` and ``buffer`` benches.
 
+The model's parameters come from two short decks: three AC runs with the LO held static, and five
+records of 12.5 ns of iqmod_analog with the switch lines held at fixed codes. The ``model`` bench adds a
+100 ns whole-circuit tone, and the ``evm`` bench a 27.9 µs Icarus run of the model (about 3 s).
+
 Cost of each bench in the sign-off
 ----------------------------------
 
-Seconds of one run, read from the start and end of each run's log inside one whole
-``signoff run signoff/iqmod.toml`` on 8 cores, where up to eight runs share the machine. Each run is
-one ngspice process on one core, so the figures are close to CPU seconds.
+Seconds of one run, read from the first and last files that each run writes in its folder inside one
+whole ``make signoff`` on 8 cores, where up to eight runs share the machine. Each run is one ngspice
+process on one core (the ``model`` and ``evm`` runs add an Icarus run of a few seconds, and
+``logic_flow`` runs the OpenROAD flow on two threads), so the figures are close to CPU seconds.
 
 .. list-table::
    :header-rows: 1
@@ -25,44 +30,57 @@ one ngspice process on one core, so the figures are close to CPU seconds.
      - Seconds in all
    * - ssb, 8 samples at three corners and the nominal tt run
      - 25
-     - 129
-     - 2,894
+     - 115
+     - 2,322
    * - trim, 2 samples at three corners, two records each
      - 6
-     - 311
-     - 1,726
+     - 280
+     - 1,560
+   * - evm, 8 samples at three corners (parameter decks and the model)
+     - 24
+     - 39
+     - 789
    * - startup, nominal at three corners
      - 3
-     - 260
-     - 764
+     - 191
+     - 549
+   * - model, nominal at three corners (parameter decks, the model and a whole-circuit tone)
+     - 3
+     - 139
+     - 394
    * - lo_edges (divider, both DACs and bias with the extracted core)
      - 3
-     - 57
-     - 150
+     - 52
+     - 148
    * - buffer (both DACs and bias with the extracted core)
      - 3
-     - 38
-     - 104
-   * - dac_op, divider, switch_ron and logic_sim
-     - 10
-     - 22
-     - 97
+     - 36
+     - 102
+   * - logic_flow (the stock OpenROAD flow on iqmod_logic)
+     - 1
+     - 84
+     - 84
+   * - dac_op, divider, switch_ron, model_params and logic_sim
+     - 11
+     - 26
+     - 124
    * - Total
-     - 50
+     - 79
      -
-     - 5,735
+     - 6,072
 
-The spec check took 787 s of wall time and the fault phase 188 s: the LO-swap fault reruns the
-``startup`` bench at tt alone. The whole ``signoff run signoff/iqmod.toml`` took 16 minutes 16 seconds
-of wall time and 5,788 CPU seconds. ``signoff run signoff/mixer_core.toml`` (DRC in KLayout and Magic,
-LVS, extraction, the skew bench at three corners and the layout fault) took 14 s of wall time and 38 CPU
+The spec check took 808 s of wall time and the fault phase 157 s. The LO-swap fault reruns the
+``startup`` bench at tt, the Q DAC bias-swap fault reruns ``model_params`` at tt, and the logic fault
+rebuilds the gate netlist and reruns ``logic_sim``. The whole ``make signoff``, with
+``signoff run signoff/mixer_core.toml`` first (DRC in KLayout and Magic, LVS, extraction, the skew bench
+at three corners and the layout fault, 14 s), took 16 minutes 21 seconds of wall time and 6,170 CPU
 seconds. With the netlists, the logic synthesis, the layout and the unit tests, ``make test`` takes
 about 18 minutes on 8 cores, under the 30-minute aim. On a machine with 2 cores the same run would take
 about four times as long.
 
-The ``startup`` bench is still over the target of 4 CPU minutes a run (260 s at its slowest corner).
-Its 160 ns record is fixed by the bench definition and device bypass spoils its settling figures, so
-the overrun is recorded here rather than traded for accuracy.
+The ``startup`` bench stays near the target of 4 CPU minutes a run (191 s at its slowest corner in this
+run, 260 s in an earlier one, when it shared the machine differently). Its 160 ns record is fixed by
+the bench definition and device bypass spoils its settling figures, so it is left as it is.
 
 Recorded sweeps
 ---------------

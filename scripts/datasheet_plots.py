@@ -111,7 +111,16 @@ def plot_corners(values_path, out):
     plt.close(figure)
 
 
-def plot_constellation(points_path, evm_text, out):
+def worst_sample(values_path, row="evm"):
+    """Corner and sample of the largest value of a row, as the run folder names them."""
+    entries = [entry for entry in read_values(values_path) if entry["row"] == row]
+    if not entries:
+        raise SystemExit(f"no values of row {row}")
+    worst = max(entries, key=lambda entry: float(entry["value"]))
+    return worst["where"].replace(" ", "_"), worst["where"]
+
+
+def plot_constellation(points_path, evm_text, where, out):
     """Received pi/4-QPSK symbols of the model after the receive filter and the gain fit."""
     points = np.loadtxt(points_path)
     if points.ndim != 2 or points.shape[1] != 2 or len(points) < 256:
@@ -125,9 +134,9 @@ def plot_constellation(points_path, evm_text, out):
     axis.set_ylim(-1.4, 1.4)
     axis.set_xlabel("I")
     axis.set_ylabel("Q")
-    axis.set_title(f"pi/4-QPSK, model, {evm_text}", fontsize=9)
+    axis.set_title(f"pi/4-QPSK, model, {where}, {evm_text}", fontsize=8)
     axis.grid(alpha=0.3)
-    figure.text(0.01, 0.01, "evm bench, tt sample 1 (signoff run signoff/iqmod.toml)", fontsize=6, color="gray")
+    figure.text(0.01, 0.01, f"evm bench, {where} (signoff run signoff/iqmod.toml)", fontsize=6, color="gray")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     figure.savefig(out)
     plt.close(figure)
@@ -153,9 +162,10 @@ def main():
     plot_spectrum(os.path.join(args.runs, "ssb", "tt"), os.path.join(args.out, "spectrum_tt.png"))
     print("datasheet_plots: image rejection and sideband over corners and samples")
     plot_corners(os.path.join(args.runs, "values.csv"), os.path.join(args.out, "corners.png"))
-    print("datasheet_plots: EVM constellation")
-    run = os.path.join(args.runs, "evm", "tt_sample_1")
-    plot_constellation(os.path.join(run, "constellation.txt"), evm_figure(run),
+    folder, where = worst_sample(os.path.join(args.runs, "values.csv"))
+    print(f"datasheet_plots: EVM constellation of the worst sample, {where}")
+    run = os.path.join(args.runs, "evm", folder)
+    plot_constellation(os.path.join(run, "constellation.txt"), evm_figure(run), where,
                        os.path.join(args.out, "constellation.png"))
     return 0
 

@@ -37,13 +37,23 @@ given, with where it fell.
 | Single-sideband output, 0.5 pF per side | at least 120 mV | 185.7 mV | ff_hot, sample 6 | met, extracted core |
 | Supply current, tt, 1.8 V, 27 °C | at most 4.0 mA | 3.56 mA | tt | met, extracted core |
 | Output buffer step overshoot | at most 10% | 1.1% | ff_hot | met, extracted core |
+| EVM, 10 Msymbol/s π/4-QPSK, roll-off 0.5 | at most 6% | 1.77% | ss_cold, sample 6 | met, model with each sample's parameters |
+| Wanted sideband, model against transistors | within 0.5 dB | 0.16 dB | ff_hot | met, model and extracted core |
 | Logic bench failures, unknown outputs after reset | 0 | 0, 0 | RTL and gate netlist | met |
+| Logic setup and hold slack, slow and fast corners, 5% derate | at least 0 ns | 1.757 ns, 0.411 ns | slow, fast | met, OpenROAD flow |
+| Logic routing violations | 0 | 0 | routed layout | met, OpenROAD flow |
 | Carrier leakage after trim (stretch) | at most -40 dBc | -52.2 dBc | ss_cold, sample 1 | met, extracted core |
-| EVM, model agreement, logic slack and routing | | not built yet | | pending |
 
 The configuration also holds margin goals on the locked rows, worst of every corner and sample: image
 rejection at least 36 dB, carrier leakage at most -36 dBc, wanted sideband at least 160 mV and supply
 current at most 3.6 mA. All four are met in the same run.
+
+The real-number model, `model/iqmod_model.sv`, takes its parameters from block runs at each corner
+(the `model_params`, `model` and `evm` benches, on the extracted core), and the `evm` bench takes all of
+one sample's parameters from one ngspice run. Two more rows hold the systematic I/Q balance of the
+model's parameters at tt against the image budget's systematic lines: gain 0.02% (limit ±1%) and phase
+0.03° (limit ±0.8°). The [datasheet](doc/datasheet.rst) gives the output spectrum with its spurs, the
+model's parameters at each corner and the behaviour at reset.
 
 The drawn core has a configuration of its own, `signoff/mixer_core.toml`, which ends `SIGNOFF PASS`:
 zero DRC errors in the kit's KLayout deck and Magic's full rules, an LVS match, and an I/Q timing skew
@@ -77,19 +87,21 @@ The `ssb` bench also prints, from the same run, the I/Q swing and phase errors a
 LO phase error at the TG gates, as printed stretch rows with their budget lines of 1.5% and 1.5°. The
 worst values are 1.19%, 0.20° and 1.33°, all at ss_cold.
 
-The pending list, `signoff/pending`, names everything that is not built yet: the real-number model and
-its rows, the logic's place-and-route flow, the sideband-select input, the datasheet and two planted
-faults. It also holds the buffer gain, which misses its block target while the whole-circuit rows
-hold, and the block targets that two crossed corners miss (see Recorded runs). `make test` ends with
-`SIGNOFF OPEN` for these reasons. The documents in `doc/` give the Design review, the Design notes and
+Every row of the specification is built and met. The pending list, `signoff/pending`, holds the
+buffer gain, which misses its block target (best 0.823 at ff_hot after three attempts) while the
+whole-circuit rows hold, and the block targets that two crossed corners miss (see Recorded runs).
+`signoff run signoff/iqmod.toml` ends with `SIGNOFF OPEN` for these reasons alone, and
+`signoff run signoff/mixer_core.toml` with `SIGNOFF PASS`. Four planted faults are caught: the Q LO
+phases swapped at the core (function_tt), VBP and VBPC swapped at the Q DAC (model_iq_gain_balance), a
+via left out of the core's layout (LVS) and an off-by-one thermometer decode (logic_bench). The documents in `doc/` give the Design review, the Design notes and
 the Run cost of each bench, and `doc/records/` keeps what the recorded sweeps printed (`make duty`,
 `make dclk-phase`, `make crossed` and `make mismatch`).
 
 ## Getting started
 
-The machine needs ngspice, xschem, Yosys (with read_slang), Icarus Verilog, Magic, netgen, KLayout, the
-SKY130 kit under `$PDK_ROOT`, and the project's sign-off command `signoff`, a tool that the project
-needs and does not contain. The last line that `signoff run`
+The machine needs ngspice, xschem, Yosys (with read_slang), Icarus Verilog, Magic, netgen, KLayout,
+OpenROAD with its flow scripts under `$FLOW_HOME`, the SKY130 kit under `$PDK_ROOT`, and the project's
+sign-off command `signoff`, a tool that the project needs and does not contain. The last line that `signoff run`
 prints is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
 failed stands on the pending list, `signoff/pending`.
 
@@ -100,7 +112,8 @@ make        # netlists, logic synthesis, then the typical whole-circuit bench (s
 make test   # unit tests, then signoff run on each configuration in signoff/, with the pending list
 ```
 
-`.ci/run` installs the Python packages and calls `make test`.
+`.ci/run` installs the Python packages and calls `make test`. `make plots` remakes the datasheet's
+plots from the runs of the last `make signoff`, and `make flow` runs the logic's OpenROAD flow alone.
 
 ## Ports
 
@@ -123,9 +136,11 @@ The output is Re{(I + jQ)·e^(jωt)}, so I = cos and Q = sin put the wanted side
 | `xschem/` | leaf cells: quad_divider, lo_driver, iq_dac, switch_quad, out_buffer, bias |
 | `spice/` | hand-written levels above them: mixer_core and the top, iqmod |
 | `layout/` | the Magic script that draws mixer_core |
-| `rtl/`, `tb/` | iqmod_logic in SystemVerilog and its self-checking Icarus testbench |
+| `rtl/`, `tb/` | iqmod_logic in SystemVerilog, its self-checking Icarus testbench and the model's stimulus testbench |
+| `model/` | the real-number SystemVerilog model of the modulator |
+| `flow/` | the configuration and constraints of the logic's OpenROAD flow |
 | `benches/` | ngspice decks and the measurement scripts that read their waveforms |
 | `signoff/` | the sign-off configurations (iqmod, mixer_core), the locked limits and the pending list |
-| `scripts/` | logic synthesis, gate-netlist conversion, the layout picture and the recorded sweeps |
+| `scripts/` | logic synthesis and flow, gate-netlist conversion, the layout picture, the datasheet plots and the recorded sweeps |
 | `tests/` | unit tests of the measurement code, and planted faults in `tests/faults/` |
-| `doc/` | design review, design notes and recorded runs |
+| `doc/` | datasheet with its plots, design review, design notes, run cost and recorded runs |
