@@ -79,8 +79,9 @@ Operating conditions
      - 0.5 pF on each of OUTP and OUTN
 
 The benches drive CLK, CLKB and DCLK through 50 Ω with 50 ps edges, with the DCLK rising edge 312.5 ps
-after a CLK rising edge. The recorded ``make dclk-phase`` run (first circuit) moved that edge through
-the LO period and read 47.0 to 53.1 dB of image rejection at tt.
+after a CLK rising edge. The recorded ``make dclk-phase`` run moves that edge through the LO period
+and reads 50.2 to 55.1 dB of image rejection at tt, and ``make duty`` reads 40.9 dB at tt with CLK at
+50.25% duty (extracted mixer_core, no mismatch).
 
 Electrical characteristics
 --------------------------

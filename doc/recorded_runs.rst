@@ -5,8 +5,8 @@ Four make targets run what the sign-off holds fixed, outside CI. ``doc/records/`
 printed, with the command that made it and every row value, failures too. Each record names the
 netlists it simulated in its ``Not a sign-off`` line.
 
-The ``make duty`` and ``make dclk-phase`` records were made on the first circuit (schematic netlists,
-with the LO overlap and the 0.28 V loaded swing) and have not been rerun since.
+The ``make duty`` and ``make dclk-phase`` records were remade on the present circuit, with mixer_core
+as its extracted layout.
 
 CLK duty cycle (``make duty``)
 ------------------------------
@@ -21,33 +21,40 @@ specified range, at tt and ss_cold.
      - CLK duty
      - Image rejection
      - Carrier leakage
+     - LO phase error at the TG gates
    * - tt
      - 49.75%
-     - 48.4 dB
-     - -52.0 dBc
+     - 42.9 dB
+     - -49.6 dBc
+     - 0.46°
    * - tt
      - 50.25%
-     - 43.8 dB
-     - -51.4 dBc
+     - 40.9 dB
+     - -49.9 dBc
+     - -0.46°
    * - ss_cold
      - 49.75%
-     - 53.1 dB
-     - -44.3 dBc
+     - 47.3 dB
+     - -43.1 dBc
+     - 0.42°
    * - ss_cold
      - 50.25%
-     - 44.0 dB
-     - -44.1 dBc
+     - 46.3 dB
+     - -43.1 dBc
+     - -0.41°
 
-The bench's own duty-cycle row (bench_clock_duty, 50 ± 0.05%) reads missed in these records by
-design, because the sweep moves the duty cycle, so the command ends with exit status 1.
+The LO phase error follows the 0.45° that the image budget books for a 0.25% duty error. The bench's
+own duty-cycle row (bench_clock_duty, 50 ± 0.05%) reads missed in these records by design, because the
+sweep moves the duty cycle, so the command ends with exit status 1. The loaded-swing row holds at tt
+alone and reads 441.5 mV in the ss_cold record only because the command names that corner.
 
 DCLK phase (``make dclk-phase``)
 --------------------------------
 
 The DCLK rising edge, and the code changes with it, is moved through five points of the 2.5 ns LO
 period at tt: 0.3125, 0.8125, 1.3125, 1.8125 and 2.3125 ns after a CLK rising edge. Image rejection
-reads 47.0 to 53.1 dB and carrier leakage -48.0 to -51.6 dBc, with the wanted sideband between
-160.7 and 161.0 mV.
+reads 50.2 to 55.1 dB and carrier leakage -48.0 to -50.9 dBc, with the wanted sideband between
+225.9 and 226.1 mV.
 
 Crossed corners (``make crossed``)
 ----------------------------------
