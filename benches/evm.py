@@ -16,10 +16,7 @@ def main():
     workdir = os.environ.get("SIGNOFF_DIR", ".")
     try:
         # Take every parameter of this sample from one run of the blocks
-        header = open(os.environ["SIGNOFF_HEADER"]).read()
-        netlist = open(os.environ["SIGNOFF_NETLIST"]).read()
-        params = model_params.run(workdir, header, netlist)
-        model_params.write_params(os.path.join(workdir, "params.txt"), params)
+        params = model_params.run_bench(workdir)
 
         # Transmit the fixed symbol sequence through the logic and the model
         transmission = qpsk.transmit_codes()

@@ -57,13 +57,10 @@ def model_tone(params):
 
 
 def main():
-    workdir = os.environ.get("SIGNOFF_DIR", ".")
+    workdir = os.path.abspath(os.environ.get("SIGNOFF_DIR", "."))
     os.chdir(workdir)
     try:
-        header = open(os.environ["SIGNOFF_HEADER"]).read()
-        netlist = open(os.environ["SIGNOFF_NETLIST"]).read()
-        params = model_params.run(workdir, header, netlist)
-        model_params.write_params("params.txt", params)
+        params = model_params.run_bench(workdir)
         model = model_tone(params)
         circuit = circuit_tone()
     except (model_params.ParameterError, model_run.ModelError, spectrum.MeasureError, OSError, KeyError) as error:

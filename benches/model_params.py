@@ -337,16 +337,24 @@ def write_params(path, params):
             handle.write(f"{key} = {value:.9g}\n")
 
 
+def run_bench(workdir):
+    """Parameters of the corner and sample that signoff sets up, kept in workdir/params.txt as well."""
+    with open(os.environ["SIGNOFF_HEADER"]) as handle:
+        header = handle.read()
+    with open(os.environ["SIGNOFF_NETLIST"]) as handle:
+        netlist = handle.read()
+    params = run(workdir, header, netlist)
+    write_params(os.path.join(workdir, "params.txt"), params)
+    return params
+
+
 def main():
     workdir = os.environ.get("SIGNOFF_DIR", ".")
     try:
-        header = open(os.environ["SIGNOFF_HEADER"]).read()
-        netlist = open(os.environ["SIGNOFF_NETLIST"]).read()
-        params = run(workdir, header, netlist)
+        params = run_bench(workdir)
     except (ParameterError, spectrum.MeasureError, OSError, KeyError) as error:
         print(f"model_params: {error}", file=sys.stderr)
         return 1
-    write_params(os.path.join(workdir, "params.txt"), params)
     for key, value in summary(params).items():
         print(f"{key} = {value:.5g}")
     return 0
