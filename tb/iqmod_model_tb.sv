@@ -2,20 +2,20 @@
 `timescale 1ps / 1fs
 
 module iqmod_model_tb #(
-    parameter real V_LSB_I = 3.94e-3,
+    parameter real V_LSB_I = 8.18e-3,
     parameter real V_OS_I  = 0.0,
-    parameter real V_LSB_Q = 3.94e-3,
+    parameter real V_LSB_Q = 8.18e-3,
     parameter real V_OS_Q  = 0.0,
-    parameter real F_DAC_I = 130e6,
-    parameter real F_DAC_Q = 130e6,
-    parameter real K_I_RE  = 0.78,
+    parameter real F_DAC_I = 97e6,
+    parameter real F_DAC_Q = 97e6,
+    parameter real K_I_RE  = 0.901,
     parameter real K_I_IM  = 0.0,
-    parameter real K_Q_RE  = 0.78,
+    parameter real K_Q_RE  = 0.901,
     parameter real K_Q_IM  = 0.0,
-    parameter real CARRIER_RE = 0.0,
-    parameter real CARRIER_IM = 0.0,
-    parameter real F_SUM   = 860e6,
-    parameter real G_BUF   = 0.88,
+    parameter real CARRIER_RE = 0.17e-3,
+    parameter real CARRIER_IM = -0.22e-3,
+    parameter real F_SUM   = 837e6,
+    parameter real G_BUF   = 0.882,
     parameter real V_CM    = 1.0,
     parameter real STEP    = 156.25e-12
 );

@@ -76,8 +76,8 @@ equation, because the 6.4 GHz update folds LO harmonics 15 and 17 onto it. spect
 interpolates the record linearly before its DFT, which lowers the sideband by about 1.4%, so the two
 nearly cancel there.
 
-The fundamental of the rounded full-scale tone codes is 63.4 LSB. The peak sample, 63.5·cos(π/8) =
-58.7 LSB, must not be used in its place.
+The rounded full-scale tone codes have a fundamental of 63.4 LSB, which the logic testbench's expected
+level uses.
 
 Verilator 5.046 with `--binary --timing -Wno-INITIALDLY` builds the model, the logic and the model
 testbench in about 7 s and runs a 25.6 µs record in 0.3 s, with a record identical to the Icarus one.
