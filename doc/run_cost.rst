@@ -75,8 +75,9 @@ rebuilds the gate netlist and reruns ``logic_sim``. The whole ``make signoff``, 
 signoff/mixer_core.toml`` first (DRC in KLayout and Magic, LVS, extraction, the skew bench at three
 corners and the layout fault, 14 s), took 16 minutes 21 seconds of wall time and 6,170 CPU seconds.
 ``.ci/run`` on a clean clone, with the netlists, the logic synthesis, the layout, the unit tests and
-both sign-off runs, took 16 minutes 42 seconds and 17 minutes 37 seconds in two runs on 8 cores, under
-the 30-minute aim. On a machine with 2 cores the same run would take about four times as long.
+both sign-off runs, took 16 minutes 42 seconds to 23 minutes 31 seconds in four runs on 8 cores (the
+spec check took 789 to 1,130 s of them, with identical figures), under the 30-minute aim. On a machine
+with 2 cores the same run would take about four times as long.
 
 The ``startup`` bench stays near the target of 4 CPU minutes a run (191 s at its slowest corner in this
 run, 260 s in an earlier one, when it shared the machine differently). Its 160 ns record is fixed by
