@@ -47,13 +47,7 @@ def model_tone(params):
     settings = dict(params, STEP=MODEL_STEP)
     time, output = model_run.run_model(settings, tone, os.path.join(os.getcwd(), "tone"), stop_ns=200)
     points = int(round((MODEL_STOP - MODEL_START) / MODEL_STEP))
-    level = {name: abs(spectrum.phasor(time, output, freq, MODEL_START, MODEL_STOP, points))
-             for name, freq in (("wanted", 412.5e6), ("image", 387.5e6), ("carrier", 400e6))}
-    return {
-        "ssb_mv": 1e3 * level["wanted"],
-        "image_rejection_db": 20 * math.log10(level["wanted"] / max(level["image"], 1e-12)),
-        "carrier_leakage_dbc": 20 * math.log10(max(level["carrier"], 1e-12) / level["wanted"]),
-    }
+    return spectrum.ssb_figures(time, output, MODEL_START, MODEL_STOP, points=points)
 
 
 def main():

@@ -73,11 +73,11 @@ def phasor(time, value, freq, start, stop, points=POINTS):
     return 2.0 * np.mean(samples * np.exp(-2j * math.pi * freq * (grid - start)))
 
 
-def ssb_figures(time, differential, start, stop, carrier=CARRIER_HZ, baseband=BASEBAND_HZ):
+def ssb_figures(time, differential, start, stop, carrier=CARRIER_HZ, baseband=BASEBAND_HZ, points=POINTS):
     """Wanted sideband above the carrier, image below, carrier leakage."""
-    wanted = abs(phasor(time, differential, carrier + baseband, start, stop))
-    image = abs(phasor(time, differential, carrier - baseband, start, stop))
-    leak = abs(phasor(time, differential, carrier, start, stop))
+    wanted = abs(phasor(time, differential, carrier + baseband, start, stop, points))
+    image = abs(phasor(time, differential, carrier - baseband, start, stop, points))
+    leak = abs(phasor(time, differential, carrier, start, stop, points))
     if wanted <= 0:
         raise MeasureError("no wanted sideband")
     tiny = 1e-12
