@@ -37,7 +37,13 @@ def circuit_tone():
         raise spectrum.MeasureError("ngspice failed on circuit.sp, see circuit.log")
     waves = spectrum.read_wrdata("circuit.dat")
     time = spectrum.column(waves, "time")
-    return spectrum.ssb_figures(time, spectrum.difference(waves, "outp", "outn"), CIRCUIT_START, CIRCUIT_STOP)
+    figures = spectrum.ssb_figures(time, spectrum.difference(waves, "outp", "outn"), CIRCUIT_START, CIRCUIT_STOP)
+
+    # Output common mode over the same record
+    common = (spectrum.column(waves, "v(outp)") + spectrum.column(waves, "v(outn)")) / 2
+    grid, samples = spectrum.resample(time, common, CIRCUIT_START, CIRCUIT_STOP)
+    figures["output_cm_v"] = float(samples.mean())
+    return figures
 
 
 def model_tone(params):
@@ -68,9 +74,13 @@ def main():
     print(f"circuit_ssb_mv = {circuit['ssb_mv']:.3f}")
     print(f"circuit_image_rejection_db = {circuit['image_rejection_db']:.3f}")
     print(f"circuit_carrier_leakage_dbc = {circuit['carrier_leakage_dbc']:.3f}")
+    print(f"circuit_output_cm_v = {circuit['output_cm_v']:.4f}")
     print(f"model_ssb_mv = {model['ssb_mv']:.3f}")
     print(f"model_image_rejection_db = {model['image_rejection_db']:.3f}")
     print(f"model_carrier_leakage_dbc = {model['carrier_leakage_dbc']:.3f}")
+
+    # Carrier that the code transitions add on top of the static phasor, which the model holds
+    print(f"carrier_excess_db = {circuit['carrier_leakage_dbc'] - model['carrier_leakage_dbc']:.3f}")
     for key, value in model_params.summary(params).items():
         print(f"{key} = {value:.5g}")
     return 0

@@ -135,6 +135,27 @@ def balance_figures(time, dac_i, dac_q, lo_i, lo_q, start, stop,
     }
 
 
+def dynamic_offset(time, value, updates, start, stop, settled=4e-9):
+    """Mean over [start, stop) less the mean of the settled levels, the last `settled` seconds before
+    each update in (start, stop]."""
+    updates = np.asarray(updates, dtype=float)
+    updates = updates[(updates > start) & (updates <= stop)]
+    if updates.size == 0:
+        raise MeasureError("no code update in the window")
+    if updates[0] - settled < time[0]:
+        raise MeasureError("first settled level starts before the record")
+    grid, samples = resample(time, value, start, stop)
+    levels = []
+    for update in updates:
+        window = (time >= update - settled) & (time < update)
+        if np.count_nonzero(window) < 2:
+            raise MeasureError(f"no points in the settled level before {update:.4g} s")
+        span = np.concatenate([[update - settled], time[window], [update]])
+        level = np.interp(span, time, value)
+        levels.append(np.sum((level[1:] + level[:-1]) / 2 * np.diff(span)) / settled)
+    return float(np.mean(samples) - np.mean(levels))
+
+
 def difference(waves, positive, negative):
     return column(waves, f"v({positive})") - column(waves, f"v({negative})")
 
@@ -192,7 +213,7 @@ def duty_cycle(time, value, level, start, stop):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("kind", choices=["ssb", "balance", "settle", "duty"])
+    parser.add_argument("kind", choices=["ssb", "balance", "offset", "settle", "duty"])
     parser.add_argument("file", help="wrdata file, relative to $SIGNOFF_DIR when set")
     parser.add_argument("--start", type=float, default=0.0)
     parser.add_argument("--ramp", type=float, help="settle: supply ramp time, sets the reference")
@@ -202,6 +223,8 @@ def main(argv=None):
     parser.add_argument("--tolerance", type=float, default=1e-3)
     parser.add_argument("--average", type=float, default=0.0, help="settle: mean over this window first")
     parser.add_argument("--level", type=float, help="default: half of $SIGNOFF_VDD")
+    parser.add_argument("--clock", default="dclk", help="offset: node whose edges update the codes")
+    parser.add_argument("--edge", choices=["rise", "fall"], default="rise", help="offset: updating edge")
     args = parser.parse_args(argv)
 
     path = os.path.join(os.environ.get("SIGNOFF_DIR", ""), args.file)
@@ -220,6 +243,13 @@ def main(argv=None):
             figures = balance_figures(time, dac_i, dac_q, lo_i, lo_q, args.start, args.stop)
             for name, number in figures.items():
                 print(f"{args.prefix}{name} = {number:.4f}")
+        elif args.kind == "offset":
+            # The cells update on one edge of the DAC clock, taken at half the supply
+            level = args.level if args.level is not None else float(os.environ["SIGNOFF_VDD"]) / 2
+            updates = crossings(time, column(waves, f"v({args.clock})"), level, args.edge == "rise")
+            for path, (positive, negative) in (("i", DAC_NODES[:2]), ("q", DAC_NODES[2:])):
+                offset = dynamic_offset(time, difference(waves, positive, negative), updates, args.start, args.stop)
+                print(f"{args.prefix}dyn_offset_{path}_mv = {1e3 * offset:.4f}")
         elif args.kind == "settle":
             # Time zero is where a ramp of --ramp seconds to the corner's supply reaches 1.62 V
             reference = args.start

@@ -40,7 +40,7 @@ cloadn OUTN 0 0.5p
 .ic v(xdut.xanalog.xdiv.master)={vdd} v(xdut.xanalog.xdiv.master_b)=0 v(xdut.xanalog.xdiv.slave)=0 v(xdut.xanalog.xdiv.slave_b)={vdd}
 
 .tran 20p {t_stop}
-.save v(OUTP) v(OUTN) v(CLK) i(vdd)
+.save v(OUTP) v(OUTN) v(CLK) v(DCLK) i(vdd)
 
 * DAC nodes and the LO at the TG gates, for the I/Q balance of the same record
 .save v(xdut.xanalog.dac_ip) v(xdut.xanalog.dac_in) v(xdut.xanalog.dac_qp) v(xdut.xanalog.dac_qn)
@@ -52,7 +52,7 @@ let supply_ma = -1000*supply_a
 echo "supply_ma = $&supply_ma"
 set wr_singlescale
 set wr_vecnames
-wrdata ssb.dat v(outp) v(outn) v(clk) v(xdut.xanalog.dac_ip) v(xdut.xanalog.dac_in) v(xdut.xanalog.dac_qp) v(xdut.xanalog.dac_qn) v(xdut.xanalog.xmix.lo_i) v(xdut.xanalog.xmix.lo_ib) v(xdut.xanalog.xmix.lo_q) v(xdut.xanalog.xmix.lo_qb)
+wrdata ssb.dat v(outp) v(outn) v(clk) v(dclk) v(xdut.xanalog.dac_ip) v(xdut.xanalog.dac_in) v(xdut.xanalog.dac_qp) v(xdut.xanalog.dac_qn) v(xdut.xanalog.xmix.lo_i) v(xdut.xanalog.xmix.lo_ib) v(xdut.xanalog.xmix.lo_q) v(xdut.xanalog.xmix.lo_qb)
 quit
 .endc
 .end

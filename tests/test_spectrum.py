@@ -334,3 +334,82 @@ def test_command_line_balance_fails_on_missing_column(tmp_path):
         path = balance_file(tmp_path, kept, lambda time: [wave for index, wave in enumerate(record(time))
                                                            if index != missing])
         assert spectrum.main(["balance", path, "--start", str(START), "--stop", str(STOP)]) == 1
+
+
+def staircase_with_glitches(time, area_up, area_down, period=10e-9, delay=0.3125e-9, settle_tau=0.3e-9):
+    """Tone staircase with an exponential glitch of a given area after each rising and falling step.
+
+    The rounded tone holds two codes for two slots, so a period has three rising and three falling steps.
+    """
+    steps = np.array(codes.tone_codes(), dtype=float)[:, 0] - 63.5
+    slot = np.floor((time - delay) / period).astype(int)
+    level = 1e-3 * steps[slot % len(steps)]
+    since = time - delay - slot * period
+    change = steps[slot % len(steps)] - steps[(slot - 1) % len(steps)]
+    area = np.where(change > 0, area_up, np.where(change < 0, area_down, 0.0))
+    return level + area / settle_tau * np.exp(-since / settle_tau)
+
+
+def test_dynamic_offset_of_glitch_area():
+    time = uneven_time()[:55000] * 2
+    updates = 0.3125e-9 + 10e-9 * np.arange(12)
+    value = staircase_with_glitches(time, 2e-12, 2e-12)
+
+    # A glitch of 2 pVs at each of the 6 steps over 80 ns adds 0.15 mV to the mean
+    offset = spectrum.dynamic_offset(time, value, updates, 20e-9, 100e-9)
+    assert offset == pytest.approx(0.15e-3, rel=0.02)
+
+
+def test_dynamic_offset_keeps_the_sign_of_unequal_glitches():
+    time = uneven_time()[:55000] * 2
+    updates = 0.3125e-9 + 10e-9 * np.arange(12)
+    up_heavy = spectrum.dynamic_offset(time, staircase_with_glitches(time, 3e-12, -1e-12), updates, 20e-9, 100e-9)
+    down_heavy = spectrum.dynamic_offset(time, staircase_with_glitches(time, -1e-12, 3e-12), updates, 20e-9, 100e-9)
+
+    # Three rising and three falling steps in one tone period, so either way the mean moves by 0.075 mV
+    assert up_heavy == pytest.approx(0.075e-3, rel=0.03)
+    assert down_heavy == pytest.approx(0.075e-3, rel=0.03)
+    assert spectrum.dynamic_offset(time, -staircase_with_glitches(time, 2e-12, 2e-12), updates,
+                                   20e-9, 100e-9) == pytest.approx(-0.15e-3, rel=0.02)
+
+
+def test_dynamic_offset_of_a_clean_staircase_is_zero():
+    time = uneven_time()[:55000] * 2
+    updates = 0.3125e-9 + 10e-9 * np.arange(12)
+    offset = spectrum.dynamic_offset(time, staircase_with_glitches(time, 0.0, 0.0), updates, 20e-9, 100e-9)
+    assert abs(offset) < 2e-6
+
+
+def test_dynamic_offset_settled_level_taken_before_the_update():
+    time = uneven_time()[:55000] * 2
+    value = staircase_with_glitches(time, 2e-12, 2e-12)
+
+    # Updates given 4 ns late put each glitch inside a settled window: 0.15 - 12 pVs / 32 ns
+    late = 4.3125e-9 + 10e-9 * np.arange(12)
+    wrong = spectrum.dynamic_offset(time, value, late, 20e-9, 100e-9)
+    assert wrong == pytest.approx(-0.225e-3, rel=0.05)
+
+
+def test_dynamic_offset_needs_updates_and_record():
+    time = uneven_time()[:55000] * 2
+    value = staircase_with_glitches(time, 0.0, 0.0)
+    with pytest.raises(spectrum.MeasureError):
+        spectrum.dynamic_offset(time, value, [], 20e-9, 100e-9)
+    with pytest.raises(spectrum.MeasureError):
+        spectrum.dynamic_offset(time, value, [2e-9, 12e-9], 0.0, 100e-9)
+
+
+def test_command_line_prints_dynamic_offset(tmp_path, capsys, monkeypatch):
+    time = np.linspace(0, 110e-9, 22001)
+    staircase = staircase_with_glitches(time, 2e-12, 2e-12)
+    dclk = np.where(((time - 0.3125e-9) % 10e-9) < 5e-9, 1.8, 0.0)
+    names = ["time"] + [f"v({node})" for node in spectrum.DAC_NODES] + ["v(dclk)"]
+    columns = [time, 0.2 + staircase / 2, 0.2 - staircase / 2, 0.2 - staircase / 4, 0.2 + staircase / 4, dclk]
+    path = tmp_path / "ssb.dat"
+    np.savetxt(path, np.column_stack(columns), header=" ".join(names), comments="")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert spectrum.main(["offset", str(path), "--start", "20e-9", "--stop", "100e-9"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
+    assert float(printed["dyn_offset_i_mv"]) == pytest.approx(0.15, rel=0.03)
+    assert float(printed["dyn_offset_q_mv"]) == pytest.approx(-0.075, rel=0.03)
+    assert spectrum.main(["offset", str(path), "--start", "20e-9", "--stop", "100e-9", "--clock", "clk"]) == 1
