@@ -1,6 +1,6 @@
-Switch quad on-resistance and sum pole
+Commutator on-resistance and sum pole of the mixer core
 
-* Hold the LO static with both commutators on their direct phase
+* Hold the LO inputs static with both commutators on their direct phase
 vsup vdd 0 {vdd}
 vloi lo_i 0 {vdd}
 vloib lo_ib 0 0
@@ -21,7 +21,7 @@ vqlo qlo 0 0
 xdaci ihi ihi ihi ihi ilo ilo ilo ilo ilo ilo ilo dac_ip dac_in vbp vbpc vdd 0 iq_dac
 xdacq qhi qhi qhi qhi qlo qlo qlo qlo qlo qlo qlo dac_qp dac_qn vbp vbpc vdd 0 iq_dac
 
-* Links from the DAC nodes to the switch quad, each with a zero-volt source to read its current
+* Links from the DAC nodes to the mixer core, each with a zero-volt source to read its current
 vaip dac_ip aip 0
 vain dac_in ain 0
 vaqp dac_qp aqp 0
@@ -52,7 +52,8 @@ cloadn outn 0 0.5p
 * AC probe current into SUMP, zero outside .ac
 isump 0 sump dc 0 ac 1
 
-xdut sw_ip sw_in sw_qp sw_qn lo_i lo_ib lo_q lo_qb sump sumn vdd 0 switch_quad
+* The drawn core, so that the sum node carries its wiring
+xdut lo_i lo_ib lo_q lo_qb sw_ip sw_in sw_qp sw_qn sump sumn vdd 0 mixer_core
 
 .control
 set noaskquit
@@ -63,8 +64,8 @@ set noaskquit
 * this top, and R_on with it, errs on the high side.
 op
 let vtop_mv = v(sw_ip)*1000
-let ron_top = (v(sw_ip) - v(xdut.i_to_sump)) / i(vaip)
-let vds_top_mv = (v(sw_ip) - v(xdut.i_to_sump))*1000
+let ron_top = (v(sw_ip) - v(xdut.xswitch_i_to_sump)) / i(vaip)
+let vds_top_mv = (v(sw_ip) - v(xdut.xswitch_i_to_sump))*1000
 echo "dac_top_mv = $&vtop_mv"
 echo "ron_vds_top_mv = $&vds_top_mv"
 echo "ron_top_ohm = $&ron_top"
@@ -74,7 +75,7 @@ alter vilo dc = 0
 op
 let dac_cm = (v(sw_ip) + v(sw_in) + v(sw_qp) + v(sw_qn))/4
 let dac_cm_mv = dac_cm*1000
-let ron_cm = (v(sw_ip) - v(xdut.i_to_sump)) / i(vaip)
+let ron_cm = (v(sw_ip) - v(xdut.xswitch_i_to_sump)) / i(vaip)
 echo "dac_cm_mv = $&dac_cm_mv"
 echo "ron_cm_ohm = $&ron_cm"
 

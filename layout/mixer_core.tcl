@@ -42,7 +42,7 @@ set inv_n [matched $driver {MN2}]
 set tg_n [matched $quad {MNI1 MNI2 MNI3 MNI4 MNQ1 MNQ2 MNQ3 MNQ4}]
 set tg_p [matched $quad {MPI1 MPI2 MPI3 MPI4 MPQ1 MPQ2 MPQ3 MPQ4}]
 set sum_r [matched $quad {RIP RIN RQP RQN}]
-set sum_c [matched $quad {CSUMP1 CSUMP2 CSUMN1 CSUMN2}]
+set sum_c [matched $quad {CSUMP1 CSUMN1}]
 if {[dict get $nand_n nf] != 1} {error "the NAND stack is drawn for single-finger devices"}
 
 # Geometry helpers, in um on the 5 nm grid
@@ -523,41 +523,37 @@ foreach k {0 5} {
     }
 }
 
-# Capacitor units in a row under the array, mirrored on the right. The
-# generator puts the top plate 0.73 um left of the cell origin at any size.
+# One capacitor unit a side under the array, SUMP on the left and its mirror image, SUMN, on
+# the right. The generator puts the top plate 0.73 um left of the cell origin at any size.
 set cap_pitch [expr {max($res_pitch, $cap_w + 1.86 + 1.2)}]
 set cap_offset -0.73
-foreach k {1 2 3 4} {
-    place $cap_cell [expr {($k - 2.5) * $cap_pitch}] $cap_y
-    if {$k > 2} {sideways}
-}
-set sump_top [expr {1.5 * $cap_pitch - $cap_offset}]
-set sumn_top [expr {0.5 * $cap_pitch - $cap_offset}]
+place $cap_cell [expr {-0.5 * $cap_pitch}] $cap_y
+place $cap_cell [expr {0.5 * $cap_pitch}] $cap_y
+sideways
+set cap_top [expr {0.5 * $cap_pitch - $cap_offset}]
 
-# SUMN: the two inner resistors, down the centre to the inner top plates
+# SUMN: the two inner resistors, down the centre and across to the right-hand top plate
 hwire m1 [res_x 2] [res_x 3] $pad_bottom 0.8
 vwire m1 0 $pad_bottom $sum_via 1.0
 via 1 0 $sum_via
 via 2 0 $sum_via
 via 3 0 $sum_via
 rect m3 -0.3 [expr {$sum_via - 0.3}] 0.3 [expr {$sum_via + 0.3}]
-hwire m4 -$sumn_top $sumn_top $sum_via 0.5
+hwire m4 -0.25 $cap_top $sum_via 0.5
+vwire m4 $cap_top $sum_via $cap_y 0.5
 pin SUMN m1 0 $pad_bottom
 
-# SUMP: the two outer resistors, across the array to the outer top plates
-set strap [expr {max($sump_top, -[res_x 1])}]
-hwire m2 -$strap $strap $pad_bottom 0.5
+# SUMP: the two outer resistors, across the array and down to the left-hand top plate
+hwire m2 [expr {[res_x 1] - 0.25}] [expr {[res_x 4] + 0.25}] $pad_bottom 0.5
 pin SUMP m2 [expr {([res_x 1] + [res_x 2]) / 2}] $pad_bottom
 foreach side {-1 1} {
     via 1 [expr {$side * [res_x 4]}] $pad_bottom
-    set x [expr {$side * $sump_top}]
-    vwire m2 $x $pad_bottom $sum_via 0.5
-    via 2 $x $sum_via
-    via 3 $x $sum_via
-    rect m3 [expr {$x - 0.3}] [expr {$sum_via - 0.3}] [expr {$x + 0.3}] [expr {$sum_via + 0.3}]
-    vwire m4 $x $sum_via $cap_y 0.5
-    vwire m4 [expr {$side * $sumn_top}] $sum_via $cap_y 0.5
 }
+vwire m2 -$cap_top $pad_bottom $sum_via 0.5
+via 2 -$cap_top $sum_via
+via 3 -$cap_top $sum_via
+rect m3 [expr {-$cap_top - 0.3}] [expr {$sum_via - 0.3}] [expr {-$cap_top + 0.3}] [expr {$sum_via + 0.3}]
+vwire m4 -$cap_top $sum_via $cap_y 0.5
 
 # Bottom plates to VSS
 rect m3 [expr {-$centre - $vss_strap - 0.25}] [expr {$bottom_strap - 0.4}] \

@@ -9,8 +9,8 @@ T {I commutator} 0 -200 0 0 0.25 0.25 {}
 T {Q commutator} 800 -200 0 0 0.25 0.25 {}
 T {NMOS: R_on under 800 Ohm at the swing top, ss and 85 C} 0 -160 0 0 0.2 0.2 {}
 T {PMOS: minimum, off below 0.44 V} 0 -130 0 0 0.2 0.2 {}
-T {R_S 3.0 kOhm, 5.73 um wide} -60 480 0 0 0.2 0.2 {}
-T {C_sum halves, small: buffer and R_S add ~90 fF} 740 480 0 0 0.2 0.2 {}
+T {R_S 3.0 kOhm, 2.85 um wide, so that its poly adds a quarter of the 5.73 um body capacitance to the sum node} -60 480 0 0 0.2 0.2 {}
+T {C_sum one unit a side: the buffer, R_S and the drawn wiring add about 85 fF, and the pole must stay over 0.72 GHz at ff, 85 C, res and cap high} 740 480 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -300 -240 0 0 {name=p1 lab=DAC_IP}
 C {devices/iopin.sym} -300 -210 0 0 {name=p2 lab=DAC_IN}
 C {devices/iopin.sym} -300 -180 0 0 {name=p3 lab=DAC_QP}
@@ -103,31 +103,25 @@ C {devices/lab_pin.sym} 1380 60 0 0 {name=l61 lab=LO_QB}
 C {devices/lab_pin.sym} 1420 30 0 0 {name=l62 lab=DAC_QN}
 C {devices/lab_pin.sym} 1420 60 0 0 {name=l63 lab=VSS}
 C {devices/lab_pin.sym} 1420 90 0 0 {name=l64 lab=Q_TO_SUMP}
-C {sky130_fd_pr/res_high_po.sym} 0 400 0 0 {name=RIP W=5.73 L=51.7 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 400 0 0 {name=RIP W=2.85 L=25.1 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 370 0 0 {name=l65 lab=I_TO_SUMP}
 C {devices/lab_pin.sym} 0 430 0 0 {name=l66 lab=SUMP}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l67 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 200 400 0 0 {name=RIN W=5.73 L=51.7 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 200 400 0 0 {name=RIN W=2.85 L=25.1 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 200 370 0 0 {name=l68 lab=I_TO_SUMN}
 C {devices/lab_pin.sym} 200 430 0 0 {name=l69 lab=SUMN}
 C {devices/lab_pin.sym} 180 400 0 0 {name=l70 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 400 400 0 0 {name=RQP W=5.73 L=51.7 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 400 400 0 0 {name=RQP W=2.85 L=25.1 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 370 0 0 {name=l71 lab=Q_TO_SUMP}
 C {devices/lab_pin.sym} 400 430 0 0 {name=l72 lab=SUMP}
 C {devices/lab_pin.sym} 380 400 0 0 {name=l73 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 600 400 0 0 {name=RQN W=5.73 L=51.7 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 600 400 0 0 {name=RQN W=2.85 L=25.1 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 370 0 0 {name=l74 lab=Q_TO_SUMN}
 C {devices/lab_pin.sym} 600 430 0 0 {name=l75 lab=SUMN}
 C {devices/lab_pin.sym} 580 400 0 0 {name=l76 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 400 0 0 {name=CSUMP1 model=cap_mim_m3_1 W=2.0 L=2.0 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 800 370 0 0 {name=l77 lab=SUMP}
 C {devices/lab_pin.sym} 800 430 0 0 {name=l78 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 400 0 0 {name=CSUMP2 model=cap_mim_m3_1 W=2.0 L=2.0 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 900 370 0 0 {name=l79 lab=SUMP}
-C {devices/lab_pin.sym} 900 430 0 0 {name=l80 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 400 0 0 {name=CSUMN1 model=cap_mim_m3_1 W=2.0 L=2.0 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1000 370 0 0 {name=l81 lab=SUMN}
-C {devices/lab_pin.sym} 1000 430 0 0 {name=l82 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 400 0 0 {name=CSUMN2 model=cap_mim_m3_1 W=2.0 L=2.0 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1100 370 0 0 {name=l83 lab=SUMN}
-C {devices/lab_pin.sym} 1100 430 0 0 {name=l84 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 400 0 0 {name=CSUMN1 model=cap_mim_m3_1 W=2.0 L=2.0 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 900 370 0 0 {name=l81 lab=SUMN}
+C {devices/lab_pin.sym} 900 430 0 0 {name=l82 lab=VSS}
