@@ -10,7 +10,11 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 LOGIC := build/logic/iqmod_logic.spice build/logic/iqmod_logic.v
 CONFIG := signoff/iqmod.toml
 
-.PHONY: all build netlist logic typical test unit signoff duty dclk-phase crossed mismatch picture plots flow cost clean
+# Simulations at once in the design attempts and the crossed DCLK sweep
+JOBS ?= 2
+
+.PHONY: all build netlist logic typical test unit signoff duty dclk-phase crossed mismatch picture plots flow cost clean \
+  buffer-attempts dac-attempts dclk-phase-crossed
 
 all: build typical
 
@@ -90,6 +94,13 @@ dclk-phase: build
 	scripts/record.sh dclk-phase signoff sim $(CONFIG) ssb --corner tt --samples 0 \
 	  --at dclk_delay=0.3125e-9,0.8125e-9,1.3125e-9,1.8125e-9,2.3125e-9 --out build/signoff/dclk_phase
 
+# The same five points at the two crossed passive corners
+dclk-phase-crossed: build
+	for corner in ff_hot_rc_high ss_cold_rc_low; do \
+	  scripts/record.sh dclk-phase-$$corner signoff sim scripts/crossed.toml ssb --corner $$corner --samples 0 -j $(JOBS) \
+	    --at dclk_delay=0.3125e-9,0.8125e-9,1.3125e-9,1.8125e-9,2.3125e-9 --out build/signoff/dclk_phase_$$corner; \
+	done
+
 # Picture of the drawn core for the README, made by hand after a layout change
 PYTHON_EXE ?= python3
 picture: build/layout/mixer_core.gds
@@ -111,6 +122,29 @@ crossed: build
 	for corner in $(CROSSED); do \
 	  scripts/record.sh crossed-$$corner signoff sim scripts/crossed.toml $(BLOCK_BENCHES) \
 	    --corner $$corner --samples 0 -j 6 --out build/signoff/crossed_$$corner; \
+	done
+
+# Three designs of out_buffer on the buffer bench, each in a project copy under build/variants
+BUFFER_ATTEMPTS := buffer-first-cut buffer-today buffer-wide
+
+buffer-attempts: build
+	for variant in $(BUFFER_ATTEMPTS); do \
+	  $(PYTHON) scripts/variant.py scripts/variants/$$variant.toml build/variants/$$variant || exit 1; \
+	  scripts/record.sh $$variant scripts/in_copy.sh build/variants/$$variant \
+	    signoff sim signoff/iqmod.toml buffer --corner tt,ss_cold,ff_hot --samples 0 -j $(JOBS) \
+	    --out build/signoff/$$variant; \
+	done
+
+# Loads of iq_dac against the reconstruction pole window, at the sign-off and crossed passive corners
+DAC_ATTEMPTS := dac-load-junction-40 dac-load-junction-55 dac-load-junction-centred
+POLE_CORNERS := tt,ss_cold,ff_hot,ff_hot_rc_high,ss_cold_rc_low
+
+dac-attempts: build
+	for variant in $(DAC_ATTEMPTS); do \
+	  $(PYTHON) scripts/variant.py scripts/variants/$$variant.toml build/variants/$$variant || exit 1; \
+	  scripts/record.sh $$variant scripts/in_copy.sh build/variants/$$variant \
+	    signoff sim scripts/crossed.toml dac_op --corner $(POLE_CORNERS) --samples 0 -j $(JOBS) \
+	    --out build/signoff/$$variant; \
 	done
 
 # The ssb bench with 32 mismatch samples at the two extreme corners

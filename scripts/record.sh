@@ -17,7 +17,7 @@ status=$?
     echo "Command: $*"
     echo "Exit status: $status"
     echo
-    grep -E '^[a-z_]+ [a-z_0-9]+.*: |^row |^Not a sign-off|SIGNOFF|error|Error' "build/records/$name.log"
+    grep -E '^variant: |^[a-z_]+ [a-z_0-9]+.*: |^row |^Not a sign-off|SIGNOFF|error|Error' "build/records/$name.log"
 
     # Every row value of every sample, from the run's own table
     folder=""
