@@ -14,7 +14,7 @@ CONFIG := signoff/iqmod.toml
 JOBS ?= 2
 
 .PHONY: all build netlist logic typical test unit signoff duty dclk-phase crossed mismatch picture plots flow cost clean \
-  buffer-attempts dac-attempts dclk-phase-crossed
+  buffer-attempts dac-attempts dclk-phase-crossed supply-split
 
 all: build typical
 
@@ -69,7 +69,7 @@ unit: build
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration in signoff/, the drawn core first; each must end PASS, or OPEN on pending items
-CONFIGS := signoff/mixer_core.toml $(CONFIG)
+CONFIGS := signoff/mixer_core.toml $(CONFIG) signoff/crossed.toml
 
 signoff: build
 	@mkdir -p build
@@ -145,6 +145,14 @@ dac-attempts: build
 	  scripts/record.sh $$variant scripts/in_copy.sh build/variants/$$variant \
 	    signoff sim scripts/crossed.toml dac_op --corner $(POLE_CORNERS) --samples 0 -j $(JOBS) \
 	    --out build/signoff/$$variant; \
+	done
+
+# Supply current of each block at tt from one ssb run, before and after the buffer's current was cut
+supply-split: build
+	for variant in supply-split-before supply-split; do \
+	  $(PYTHON) scripts/variant.py scripts/variants/$$variant.toml build/variants/$$variant || exit 1; \
+	  scripts/record.sh $$variant scripts/in_copy.sh build/variants/$$variant \
+	    signoff sim $(CONFIG) ssb --corner tt --samples 0 --out build/signoff/$$variant; \
 	done
 
 # The ssb bench with 32 mismatch samples at the two extreme corners

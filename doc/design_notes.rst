@@ -166,11 +166,53 @@ Supply current over its goal
    commutators. The buffer gain at 412.5 MHz moved from 0.885 to 0.881 at tt.
 
 Buffer gain target out of reach within the supply
-   The 0.9 gain target of out_buffer alone is still missed at tt (0.881) and ff_hot (0.823). A copy with
-   every out_buffer device 1.3 times wider gave 0.908 at tt but only 0.856 at ff and 85 C with 1.62 V,
-   and raised the supply current to about 4.07 mA, over the 4.0 mA row. With the two earlier designs
-   (0.67 and 0.82 at ff_hot) that makes three attempts, and the row stays on the pending list with its
-   best figure. The whole-circuit sideband rows hold with 185.7 mV at worst.
+   The 0.9 gain target of out_buffer alone is missed at tt and ff_hot. Three designs were recorded with
+   ``make buffer-attempts``: the first cut at 0.5 mA a side (0.747 at tt, 0.655 at ff_hot), 34-unit
+   sources with 57-unit sinks (0.881 and 0.823) and a copy with every MOS 1.3 times wider (0.907 and
+   0.857), which draws 0.56 mA more and takes the whole circuit over the 4.0 mA row. The row carries
+   ``out_of_reach`` with the three records and stays on the pending list with its best figure. The
+   whole-circuit sideband rows hold.
+
+Buffer current moved to the LO drivers and DAC latches
+   The LO resizing for matching costs about 0.15 mA and the DAC latches a little more, against a
+   supply goal of 3.6 mA that the circuit met by 0.04 mA. The follower sources are now 30 units and the
+   sinks 50 (from 34 and 57), in the same ratio, which takes 0.24 mA from the buffer at tt. The gain at
+   412.5 MHz falls from 0.881 to 0.870 at tt and from 0.823 to 0.809 at ff_hot, the overshoot stays
+   under 0.9%, and the worst wanted sideband of the 8 samples at ff_hot falls from 185.7 to 180.4 mV.
+   Cutting the sinks alone kept the follower current but left 0.03 mA in the bootstrap follower at the
+   trough at ff_hot, and lost more full-scale gain (0.782 against 0.786 at ff_hot) for less current
+   saved. The supply of each block was read at tt from one ssb run each, with a 0 V source in each
+   block's supply (``make supply-split``):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Block
+        - Before, mA
+        - After, mA
+      * - out_buffer
+        - 1.857
+        - 1.620
+      * - Both DACs
+        - 1.048
+        - 1.048
+      * - bias
+        - 0.177
+        - 0.176
+      * - LO (quad_divider 0.165, LO drivers 0.281)
+        - 0.446
+        - 0.446
+      * - Logic
+        - 0.036
+        - 0.036
+      * - Whole circuit
+        - 3.564
+        - 3.327
+
+   The smaller buffer loads the sum node a little more, because the follower's lower gain bootstraps
+   less of its gate-source capacitance. The input capacitance at ff_hot rises from 79.3 to 82.6 fF, and
+   the sum pole with ff transistors at 85 °C and res and cap high falls from 684.5 to 671.0 MHz on the
+   schematic bench.
 
 Buffer overshoot read from a broken operating point
    Fed by the real DACs and the extracted mixer_core, the buffer bench read 6.3% of step overshoot at

@@ -1,9 +1,10 @@
 Recorded runs
 =============
 
-Four make targets run what the sign-off holds fixed, outside CI. ``doc/records/`` keeps what each
-printed, with the command that made it and every row value, failures too. Each record names the
-netlists it simulated in its ``Not a sign-off`` line.
+The make targets below run, outside CI, what the sign-off holds fixed and the design attempts that a
+row's ``out_of_reach`` or a proposed change rests on. ``doc/records/`` keeps what each printed, with the
+command that made it and every row value, failures too. Each record names the netlists it simulated in
+its ``Not a sign-off`` line, and a record made in a project copy starts with the copy's changes.
 
 The ``make duty`` and ``make dclk-phase`` records were remade on the present circuit, with mixer_core
 as its extracted layout.
@@ -151,6 +152,159 @@ the sum MIMs met the floor at every corner, and that would depart from the speci
 node with cap_mim_m3_1. The reconstruction pole is R_L times the reconstruction MIM, whose spread
 between these two passive corners (1.93) is wider than the 100 to 165 MHz window (1.65), so no single MIM
 size holds both. The buffer gain misses at five crossed corners as it does at tt and ff_hot.
+
+DCLK phase at the crossed passive corners (``make dclk-phase-crossed``)
+----------------------------------------------------------------------
+
+The same five DCLK phases run at the two corners where the passives move against the transistors,
+without mismatch, through ``scripts/crossed.toml``. The reconstruction pole is outside its window at
+both, and these runs show what that costs in the hold image.
+
+.. list-table::
+   :header-rows: 1
+
+   * - DCLK after CLK
+     - Image rejection, ff, res and cap high
+     - Image rejection, ss, res and cap low
+   * - 0.3125 ns
+     - **52.1 dB**
+     - 50.0 dB
+   * - 0.8125 ns
+     - 52.6 dB
+     - **49.8 dB**
+   * - 1.3125 ns
+     - 56.4 dB
+     - 54.3 dB
+   * - 1.8125 ns
+     - 53.1 dB
+     - 60.7 dB
+   * - 2.3125 ns
+     - 52.2 dB
+     - 52.5 dB
+
+The worst phase (in bold) is 0.3125 ns at ff with res and cap high and 0.8125 ns at ss with res and cap
+low, and ``signoff/crossed.toml`` sets each corner's DCLK phase to it. The wanted sideband reads 219.6 to
+219.8 mV and 199.0 to 199.1 mV, and the carrier -51.1 to -53.5 dBc and -40.8 to -44.7 dBc.
+
+Buffer gain attempts (``make buffer-attempts``)
+-----------------------------------------------
+
+The buffer_gain row (at least 0.9 at 412.5 MHz into 0.5 pF) was missed by three designs of out_buffer,
+so it carries ``out_of_reach`` with their records. ``scripts/variant.py`` builds each design in a copy of
+the project under ``build/variants/`` from the definition of the same name in ``scripts/variants/``, and
+``scripts/in_copy.sh`` runs the ``buffer`` bench there at the three sign-off corners, with the extracted
+core, exactly as the sign-off runs it. The first cut was never committed, so its copy is rebuilt from the
+sizes that the design notes give.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design
+     - Gain, tt
+     - Gain, ss_cold
+     - Gain, ff_hot
+     - Overshoot, worst
+     - Buffer current, tt
+   * - First cut, 0.5 mA a side (``buffer-first-cut``)
+     - 0.747
+     - 0.802
+     - 0.655
+     - 6.4%
+     - 0.85 mA
+   * - Sources of 34 units, sinks of 57 (``buffer-today``)
+     - 0.881
+     - 0.910
+     - 0.823
+     - 1.1%
+     - 1.84 mA
+   * - Every MOS 1.3 times wider (``buffer-wide``)
+     - 0.907
+     - 0.930
+     - 0.857
+     - 3.6%
+     - 2.40 mA
+
+The follower's gate-source capacitance divides with the 0.5 pF load and its g_m/I_D falls at 85 °C, so
+the gain at ff_hot rises only slowly with current. The widest design adds 0.56 mA, which takes the
+whole circuit over its 4.0 mA row, and still reads 0.857 at ff_hot.
+
+Reconstruction pole at the crossed passive corners (``make dac-attempts``)
+---------------------------------------------------------------------------
+
+The reconstruction pole is set by R_L, the DAC's res_high_po load, and the capacitance of its node, of
+which the MIM is most. In the kit's models the body of res_high_po moves from 325 Ω/sq to 370 (res high)
+and 277 (res low), its head from 345.8 Ω·µm by ±12.5%, and the body has a temperature coefficient of
+0.514·10⁻³/K (1.22·10⁻⁶/K²) about 30 °C, while cap_mim_m3_1 moves from 2.00 fF/µm² to 2.23 (cap high) and
+1.78 (cap low), with 0.245 and 0.055 µm in place of 0.15 µm added to each side and no temperature
+coefficient. For R_L (5.73 by 16.4 µm) and the 27.6 µm MIM that gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - R_L
+     - MIM
+     - R_L·C_MIM
+   * - ff, 85 °C, res and cap high
+     - ×1.172
+     - ×1.123
+     - ×1.316
+   * - ss, -40 °C, res and cap low
+     - ×0.829
+     - ×0.884
+     - ×0.733
+
+The product spreads by 1.80 between the two corners, and the measured pole by 1.93 (88.6 to 171.3 MHz),
+against the window's 1.65, so no MIM size holds both. Another passive cannot help, because every
+resistor of the kit except res_xhigh_po has a positive temperature coefficient and follows the res
+corner, and the vpp capacitors follow the cap corner more strongly than the MIM. The n+/p-well junction
+(diode_pw2nd_05v5) follows the transistor corner instead: its capacitance per area is 1.35 fF/µm² at tt,
+1.13 at ff and 1.55 at ss, so at the crossed corners it moves against the MIM. At the sign-off corners,
+where the passives follow the transistors, it moves with the MIM and leaves their spread as it was.
+
+Each attempt moves part of each DAC node's capacitance from the MIM into such a junction and runs the
+``dac_op`` bench at the three sign-off corners and the two crossed passive corners. Its reverse bias is
+the node voltage, 0.06 to 0.55 V, so its capacitance falls by about 20% from the bottom of the swing to
+the top, where the bench reads the pole.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - tt
+     - ss_cold
+     - ff_hot
+     - ff, res and cap high
+     - ss, res and cap low
+   * - Today: MIM 27.6 µm, no junction
+     - 124.5
+     - 101.8
+     - 154.8
+     - **88.6**
+     - **171.3**
+   * - MIM 20.5 µm, junction 560 µm² (``dac-load-junction-40``)
+     - 130.3
+     - 107.5
+     - 162.3
+     - 101.8
+     - 161.1
+   * - MIM 17.1 µm, junction 800 µm² (``dac-load-junction-55``)
+     - 130.0
+     - 107.6
+     - 162.1
+     - 106.1
+     - 154.0
+   * - MIM 17.5 µm, junction 800 µm² (``dac-load-junction-centred``)
+     - 127.7
+     - 105.7
+     - 159.4
+     - 104.1
+     - 151.7
+
+All three meet the window at the five corners. The last leaves 4.1% at the floor and 3.5% at the
+ceiling, where the sign-off corners ff_hot and ss_cold now set the spread (1.51). The change belongs to
+iq_dac, whose schematic another branch is changing, so it is not on this branch. The source and
+cascode margins are those of today's design, because the DC operating point does not change.
 
 Mismatch (``make mismatch``)
 ----------------------------

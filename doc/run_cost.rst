@@ -83,9 +83,19 @@ The ``startup`` bench stays near the target of 4 CPU minutes a run (191 s at its
 run, 260 s in an earlier one, when it shared the machine differently). Its 160 ns record is fixed by
 the bench definition and device bypass spoils its settling figures, so it is left as it is.
 
+``signoff run signoff/crossed.toml``, which ``make signoff`` now runs third, makes six runs: ``dac_op``
+and ``switch_ron`` at the two crossed passive corners in 1 to 15 s each, and the ``ssb`` bench at each
+corner's DCLK phase in 64 and 150 s. On one core it took 183 s of wall time, on a machine shared with
+other work.
+
 Recorded sweeps
 ---------------
 
 ``make crossed`` runs the six block benches once at each of seven crossed corners, 42 runs in about
 900 CPU seconds (6 minutes at -j 6). ``make mismatch`` runs the ``ssb`` bench with 32 samples at
 ss_cold and at ff_hot, 66 runs in about 8,000 CPU seconds. Neither is part of CI.
+
+``make dclk-phase-crossed`` runs the ``ssb`` bench at five DCLK phases at each of the two crossed passive
+corners, 10 runs of about 2 to 4 CPU minutes. ``make buffer-attempts`` and ``make dac-attempts`` run
+9 ``buffer`` and 15 ``dac_op`` runs of 15 to 40 s. ``make supply-split`` runs two ``ssb`` records, each
+of which took 4 to 20 minutes, because the 0 V sources in the block supplies slow the solver.

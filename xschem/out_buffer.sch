@@ -17,8 +17,8 @@ C {devices/ipin.sym} -320 -220 0 0 {name=p5 lab=VBO}
 C {devices/ipin.sym} -320 -180 0 0 {name=p6 lab=VBN}
 C {devices/iopin.sym} -320 -140 0 0 {name=p7 lab=VDD}
 C {devices/iopin.sym} -320 -100 0 0 {name=p8 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=MSP L=1 W=136 nf=34 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {34 x VBO unit, 0.68 mA} 60 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=MSP L=1 W=120 nf=30 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {30 x VBO unit, cut for the supply goal} 60 -220 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 -230 0 1 {name=l1 lab=VDD}
 C {devices/lab_pin.sym} 20 -200 0 1 {name=l2 lab=VDD}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l3 lab=VBO}
@@ -35,14 +35,14 @@ C {devices/lab_pin.sym} 320 -30 0 1 {name=l9 lab=VDD}
 C {devices/lab_pin.sym} 320 0 0 1 {name=l10 lab=VSS}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l11 lab=OUTP}
 C {devices/lab_pin.sym} 320 30 0 1 {name=l12 lab=DP}
-C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MKP L=1 W=114 nf=57 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {57 x VBN unit, triode at trough} 60 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MKP L=1 W=100 nf=50 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {50 x VBN unit, ratio to the source kept} 60 180 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 170 0 1 {name=l13 lab=DP}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l14 lab=VSS}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l15 lab=VBN}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l16 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -200 0 0 {name=MSN L=1 W=136 nf=34 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {34 x VBO unit, 0.68 mA} 1060 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -200 0 0 {name=MSN L=1 W=120 nf=30 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {30 x VBO unit, cut for the supply goal} 1060 -220 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1020 -230 0 1 {name=l17 lab=VDD}
 C {devices/lab_pin.sym} 1020 -200 0 1 {name=l18 lab=VDD}
 C {devices/lab_pin.sym} 980 -200 0 0 {name=l19 lab=VBO}
@@ -59,8 +59,8 @@ C {devices/lab_pin.sym} 1320 -30 0 1 {name=l25 lab=VDD}
 C {devices/lab_pin.sym} 1320 0 0 1 {name=l26 lab=VSS}
 C {devices/lab_pin.sym} 1280 0 0 0 {name=l27 lab=OUTN}
 C {devices/lab_pin.sym} 1320 30 0 1 {name=l28 lab=DN}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 200 0 0 {name=MKN L=1 W=114 nf=57 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {57 x VBN unit, triode at trough} 1060 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 200 0 0 {name=MKN L=1 W=100 nf=50 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {50 x VBN unit, ratio to the source kept} 1060 180 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1020 170 0 1 {name=l29 lab=DN}
 C {devices/lab_pin.sym} 1020 200 0 1 {name=l30 lab=VSS}
 C {devices/lab_pin.sym} 980 200 0 0 {name=l31 lab=VBN}

@@ -22,7 +22,8 @@ amplifier, so the conversion gain is set by resistor ratios and the LO waveform.
 ## Results
 
 The figures below come from `signoff run signoff/iqmod.toml` and `signoff run signoff/mixer_core.toml`,
-the two runs that `make test` makes. mixer_core (the four LO drivers and the switch quad) is simulated as its
+two of the three runs that `make test` makes. The supply, wanted-sideband and buffer rows were remeasured
+with `signoff sim` on the same benches and seeds after the buffer's current was cut. mixer_core (the four LO drivers and the switch quad) is simulated as its
 extracted layout in every bench that holds it. The other blocks are simulated as their schematic
 netlists, as the specification has them stay schematic. Rows with samples hold at every corner (tt,
 ss_cold and ff_hot) and in each of 8 fixed-seed mismatch samples at each corner. The worst value is
@@ -34,9 +35,9 @@ given, with where it fell.
 | Wanted sideband from power-up (function) | at least 120 mV | 192.2 mV | ff_hot | met, extracted core |
 | Image rejection before trim | at least 30 dB | 37.6 dB | ss_cold, sample 7 | met, extracted core |
 | Carrier leakage before trim | at most -30 dBc | -40.4 dBc | ss_cold, sample 4 | met, extracted core |
-| Single-sideband output, 0.5 pF per side | at least 120 mV | 185.7 mV | ff_hot, sample 6 | met, extracted core |
-| Supply current, tt, 1.8 V, 27 °C | at most 4.0 mA | 3.56 mA | tt | met, extracted core |
-| Output buffer step overshoot | at most 10% | 1.1% | ff_hot | met, extracted core |
+| Single-sideband output, 0.5 pF per side | at least 120 mV | 180.4 mV | ff_hot, sample 6 | met, extracted core |
+| Supply current, tt, 1.8 V, 27 °C | at most 4.0 mA | 3.33 mA | tt | met, extracted core |
+| Output buffer step overshoot | at most 10% | 0.85% | ff_hot | met, extracted core |
 | EVM, 10 Msymbol/s π/4-QPSK, roll-off 0.5 | at most 6% | 1.77% | ss_cold, sample 6 | met, model with each sample's parameters |
 | Wanted sideband, model against transistors | within 0.5 dB | 0.16 dB | ff_hot | met, model and extracted core |
 | Logic bench failures, unknown outputs after reset | 0 | 0, 0 | RTL and gate netlist | met |
@@ -80,7 +81,7 @@ corners without mismatch, on the extracted core where the bench holds it.
 | Conduction overlap of a commutator pair | at most 0 ps | 0 ps (gap 47 ps or more) | ff_hot | met |
 | Commutator on-resistance at the top of the loaded swing | at most 800 Ohm | 713 Ohm | ss_cold | met |
 | Sum-node pole with the buffer as load | 0.72 to 1.35 GHz | 849 to 869 MHz | ss_cold, ff_hot | met |
-| Output buffer gain at 412.5 MHz | at least 0.9 | 0.823 | ff_hot | pending |
+| Output buffer gain at 412.5 MHz | at least 0.9 | 0.809 | ff_hot | out of reach, three recorded attempts |
 | Mid-swing duty cycle of the bench's CLK | 50 ± 0.05% | 50.001% | tt | met |
 
 The `ssb` bench also prints, from the same run, the I/Q swing and phase errors at the DAC nodes and the
@@ -88,14 +89,30 @@ LO phase error at the TG gates, as printed stretch rows with their budget lines 
 worst values are 1.19%, 0.20° and 1.33°, all at ss_cold.
 
 Every row of the specification is built and met. The pending list, `signoff/pending`, holds the
-buffer gain, which misses its block target (best 0.823 at ff_hot after three attempts) while the
-whole-circuit rows hold, and the block targets that two crossed corners miss (see Recorded runs).
+buffer gain, which misses its block target while the whole-circuit rows hold, and carries `out_of_reach`
+with three recorded designs (best 0.857 at ff_hot, from a buffer that draws 0.56 mA more). It also holds
+the block targets that two crossed corners miss (see Recorded runs), which `signoff/crossed.toml` judges.
 `signoff run signoff/iqmod.toml` ends with `SIGNOFF OPEN` for these reasons alone, and
-`signoff run signoff/mixer_core.toml` with `SIGNOFF PASS`. Four planted faults are caught: the Q LO
+`signoff run signoff/mixer_core.toml` with `SIGNOFF PASS`.
+
+The third configuration, `signoff/crossed.toml`, holds the two corners where the passives move against
+the transistors (ff at 1.98 V and 85 °C with res and cap high, ss at 1.62 V and -40 °C with res and cap
+low), without mismatch. Each corner sets DCLK to the phase that gave its worst image rejection in
+`make dclk-phase-crossed`. It takes about 3 minutes on one core and ends with `SIGNOFF OPEN`.
+
+| Row | Limit | ff, res and cap high | ss, res and cap low | Status |
+|---|---|---|---|---|
+| Image rejection at the worst DCLK phase | at least 36 dB | 52.1 dB | 49.8 dB | met, extracted core |
+| Sum-node pole with the buffer as load | 0.72 to 1.35 GHz | 671 MHz | 1102 MHz | pending, schematic of switch_quad |
+| DAC reconstruction pole | 100 to 165 MHz | 88.6 MHz | 171.3 MHz | pending |
+
+A junction in place of part of each reconstruction MIM meets the pole window at all five corners
+(see Recorded runs), and waits for the iq_dac schematic of another branch. Four planted faults are caught: the Q LO
 phases swapped at the core (function_tt), VBP and VBPC swapped at the Q DAC (model_iq_gain_balance), a
 via left out of the core's layout (LVS) and an off-by-one thermometer decode (logic_bench). The documents in `doc/` give the Design review, the Design notes and
 the Run cost of each bench, and `doc/records/` keeps what the recorded sweeps printed (`make duty`,
-`make dclk-phase`, `make crossed` and `make mismatch`).
+`make dclk-phase`, `make dclk-phase-crossed`, `make crossed`, `make mismatch`, `make buffer-attempts`,
+`make dac-attempts` and `make supply-split`).
 
 ## Getting started
 
@@ -140,7 +157,7 @@ The output is Re{(I + jQ)·e^(jωt)}, so I = cos and Q = sin put the wanted side
 | `model/` | the real-number SystemVerilog model of the modulator |
 | `flow/` | the configuration and constraints of the logic's OpenROAD flow |
 | `benches/` | ngspice decks and the measurement scripts that read their waveforms |
-| `signoff/` | the sign-off configurations (iqmod, mixer_core), the locked limits and the pending list |
-| `scripts/` | logic synthesis and flow, gate-netlist conversion, the layout picture, the datasheet plots and the recorded sweeps |
+| `signoff/` | the sign-off configurations (iqmod, mixer_core, crossed), the locked limits and the pending list |
+| `scripts/` | logic synthesis and flow, gate-netlist conversion, the layout picture, the datasheet plots, the recorded sweeps and the design variants they run in project copies |
 | `tests/` | unit tests of the measurement code, and planted faults in `tests/faults/` |
 | `doc/` | datasheet with its plots, design review, design notes, run cost and recorded runs |
