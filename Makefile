@@ -146,6 +146,9 @@ dac-attempts: build
 	    signoff sim scripts/crossed.toml dac_op --corner $(POLE_CORNERS) --samples 0 -j $(JOBS) \
 	    --out build/signoff/$$variant; \
 	done
+	scripts/record.sh dac-load-junction-centred-crossed scripts/in_copy.sh build/variants/dac-load-junction-centred \
+	  signoff sim scripts/crossed.toml dac_op --corner ss_hot_lv,ff_cold_hv,ff_hot_lv,sf,fs --samples 0 -j $(JOBS) \
+	  --out build/signoff/dac-load-junction-centred-crossed
 
 # Supply current of each block at tt from one ssb run, before and after the buffer's current was cut
 supply-split: build

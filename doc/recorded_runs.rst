@@ -302,9 +302,13 @@ the top, where the bench reads the pole.
      - 151.7
 
 All three meet the window at the five corners. The last leaves 4.1% at the floor and 3.5% at the
-ceiling, where the sign-off corners ff_hot and ss_cold now set the spread (1.51). The change belongs to
-iq_dac, whose schematic another branch is changing, so it is not on this branch. The source and
-cascode margins are those of today's design, because the DC operating point does not change.
+ceiling, where the sign-off corners ff_hot and ss_cold now set the spread (1.51), and reads 110.6 to
+147.5 MHz at the other five corners of ``make crossed`` (``dac-load-junction-centred-crossed``). The
+source and cascode margins are those of today's design, because the DC operating point does not change.
+In the ``ssb`` bench without mismatch, the same copy reads within 0.03 mV of today's wanted sideband,
+0.2 dB of its image rejection and 0.4 dB of its carrier at ss_cold and ff_hot, so the junction's
+nonlinearity does not show in the whole-circuit rows. The change belongs to iq_dac, whose schematic
+another branch is changing, so it is not on this branch.
 
 Mismatch (``make mismatch``)
 ----------------------------

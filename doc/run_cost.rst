@@ -98,4 +98,5 @@ ss_cold and at ff_hot, 66 runs in about 8,000 CPU seconds. Neither is part of CI
 ``make dclk-phase-crossed`` runs the ``ssb`` bench at five DCLK phases at each of the two crossed passive
 corners, 10 runs of about 2 to 4 CPU minutes. ``make buffer-attempts`` and ``make dac-attempts`` run
 9 ``buffer`` and 15 ``dac_op`` runs of 15 to 40 s. ``make supply-split`` runs two ``ssb`` records, each
-of which took 4 to 20 minutes, because the 0 V sources in the block supplies slow the solver.
+of which took about 20 minutes with the 0 V sources in the block supplies, against 2 to 4 minutes for
+the plain bench.
