@@ -12,9 +12,9 @@ rref iref 0 1meg
 
 xbias iref vbp vbpc vbo vbn vddb 0 bias
 
-* Both DACs load VBP and VBPC, codes held at 64 through 50 Ohm
-xi hi hi hi hi lo lo lo lo lo lo lo ip in vbp vbpc vdd 0 iq_dac
-xq hi hi hi hi lo lo lo lo lo lo lo qp qn vbp vbpc vdd 0 iq_dac
+* Both DACs load VBP and VBPC, codes held at 64 through 50 Ohm, DCLK held low (latches transparent)
+xi hi hi hi hi lo lo lo lo lo lo lo lo ip in vbp vbpc vdd 0 iq_dac
+xq hi hi hi hi lo lo lo lo lo lo lo lo qp qn vbp vbpc vdd 0 iq_dac
 rhi vdd hi 50
 rlo lo 0 50
 

@@ -20,9 +20,10 @@ xbias iref vbp vbpc vbo vbn vdd 0 bias
 Vbuf vddbuf 0 {vdd}
 x1 inp inn outp outn vbo vbn vddbuf 0 out_buffer
 
-* Both DACs at mid-code (64, four unary lines on), switch lines held from the supply
-xdaci vdd vdd vdd vdd 0 0 0 0 0 0 0 dac_ip dac_in vbp vbpc vdd 0 iq_dac
-xdacq vdd vdd vdd vdd 0 0 0 0 0 0 0 dac_qp dac_qn vbp vbpc vdd 0 iq_dac
+* Both DACs at mid-code (64, four unary lines on), switch lines held from the supply, DCLK tied
+* low so that the DAC latches stay transparent
+xdaci vdd vdd vdd vdd 0 0 0 0 0 0 0 0 dac_ip dac_in vbp vbpc vdd 0 iq_dac
+xdacq vdd vdd vdd vdd 0 0 0 0 0 0 0 0 dac_qp dac_qn vbp vbpc vdd 0 iq_dac
 
 * Mixer core with its LO inputs held, so that the direct switch of each pair is on
 xcore vdd 0 vdd 0 dac_ip dac_in dac_qp dac_qn sump sumn vdd 0 mixer_core

@@ -16,8 +16,17 @@ cvbo vbo vddb 0.8p
 cvbn vbn 0 0.7p
 
 * Both DACs share VBP and VBPC
-xi i1 i2 i3 i4 i5 i6 i7 i8 i9 i10 i11 ip in vbp vbpc vddi 0 iq_dac
-xq q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 qp qn vbp vbpc vddq 0 iq_dac
+xi i1 i2 i3 i4 i5 i6 i7 i8 i9 i10 i11 dclk ip in vbp vbpc vddi 0 iq_dac
+xq q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 dclk qp qn vbp vbpc vddq 0 iq_dac
+
+* DAC clock through 50 Ohm. It stays low until 17.5 ns, so the latches are transparent at the
+* operating points and in the AC run. It then rises 2.5 ns before each code change and falls 2.5 ns
+* after it, where the latches take the new code, so the tone record carries the latches' clock
+* current. The wire load is as in iqmod. Without it, ngspice stopped at a falling DCLK edge after
+* 120 ns with a timestep too small.
+vdclk dclk_src 0 pulse(0 {vdd} 17.5n 50p 50p 4.95n 10n)
+rdclk dclk_src dclk 50
+cwdclk dclk 0 10f
 
 * Sum branch stand-in: 3.3 kOhm of res_high_po (R_S plus R_on) from each DAC node to the sum
 * node, which the control section sets to I_FS*R_L/2 from the open-circuit full scale

@@ -24,8 +24,9 @@ rref iref 0 1meg
 xbias iref vbp vbpc vbo vbn vdd_dac 0 bias
 vdac vdd_dac 0 {vdd}
 vhigh code_high 0 {vdd}
-xdaci code_high code_high code_high code_high 0 0 0 0 0 0 0 dac_ip dac_in vbp vbpc vdd_dac 0 iq_dac
-xdacq code_high code_high code_high code_high 0 0 0 0 0 0 0 dac_qp dac_qn vbp vbpc vdd_dac 0 iq_dac
+* DCLK tied low: the DAC latches stay transparent and pass the held code
+xdaci code_high code_high code_high code_high 0 0 0 0 0 0 0 0 dac_ip dac_in vbp vbpc vdd_dac 0 iq_dac
+xdacq code_high code_high code_high code_high 0 0 0 0 0 0 0 0 dac_qp dac_qn vbp vbpc vdd_dac 0 iq_dac
 
 * Buffer gate load on the sum nodes, estimated
 csump sump 0 60f

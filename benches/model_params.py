@@ -79,7 +79,8 @@ def circuit_text():
     switch_i = " ".join(f"swi{k}" for k in range(11))
     switch_q = " ".join(f"swq{k}" for k in range(11))
     lines += ["", "* The analog part of iqmod and the PA-driver input",
-              f"xdut {switch_i} {switch_q} clk clkb iref outp outn vdd 0 iqmod_analog",
+              "* DCLK tied low: the DAC latches stay transparent and pass the held lines",
+              f"xdut {switch_i} {switch_q} clk clkb 0 iref outp outn vdd 0 iqmod_analog",
               "cloadp outp 0 0.5p", "cloadn outn 0 0.5p", "",
               "* Divider state at t=0",
               ".ic v(xdut.xdiv.master)={vdd} v(xdut.xdiv.master_b)=0 v(xdut.xdiv.slave)=0 v(xdut.xdiv.slave_b)={vdd}"]
@@ -101,9 +102,9 @@ def bandwidth_text():
     lines.append("* Both DACs at mid-scale")
     for k, bit in enumerate(switch_bits(64)):
         lines.append(f"rmid{k} mid{k} {'vdd' if bit else '0'} 50")
-    lines += ["", "* Blocks as iqmod_analog connects them",
-              f"xdaci {bits} dac_ip dac_in vbp vbpc vdd 0 iq_dac",
-              f"xdacq {bits} dac_qp dac_qn vbp vbpc vdd 0 iq_dac",
+    lines += ["", "* Blocks as iqmod_analog connects them, DCLK tied low so that the DAC latches stay transparent",
+              f"xdaci {bits} 0 dac_ip dac_in vbp vbpc vdd 0 iq_dac",
+              f"xdacq {bits} 0 dac_qp dac_qn vbp vbpc vdd 0 iq_dac",
               "xbias iref vbp vbpc vbo vbn vdd 0 bias",
               "xmix lo_i lo_ib lo_q lo_qb dac_ip dac_in dac_qp dac_qn sump sumn vdd 0 mixer_core",
               "xbuf sump sumn outp outn vbo vbn vdd 0 out_buffer",

@@ -13,13 +13,14 @@ rref iref 0 1meg
 xbias iref vbp vbpc vbo vbn vdd 0 bias
 
 * DAC pair, switch lines held from the supply in two groups each: the first four unary lines,
-* which are on at mid-code, and the other seven. The control section sets the codes.
+* which are on at mid-code, and the other seven. The control section sets the codes. DCLK is tied
+* low, so the DAC latches stay transparent and follow the held lines.
 vihi ihi 0 {vdd}
 vilo ilo 0 {vdd}
 vqhi qhi 0 {vdd}
 vqlo qlo 0 0
-xdaci ihi ihi ihi ihi ilo ilo ilo ilo ilo ilo ilo dac_ip dac_in vbp vbpc vdd 0 iq_dac
-xdacq qhi qhi qhi qhi qlo qlo qlo qlo qlo qlo qlo dac_qp dac_qn vbp vbpc vdd 0 iq_dac
+xdaci ihi ihi ihi ihi ilo ilo ilo ilo ilo ilo ilo 0 dac_ip dac_in vbp vbpc vdd 0 iq_dac
+xdacq qhi qhi qhi qhi qlo qlo qlo qlo qlo qlo qlo 0 dac_qp dac_qn vbp vbpc vdd 0 iq_dac
 
 * Links from the DAC nodes to the switch quad, each with a zero-volt source to read its current
 vaip dac_ip aip 0

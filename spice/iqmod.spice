@@ -9,7 +9,7 @@ xlogic DCLK RST_N I0 I1 I2 I3 I4 I5 I6 Q0 Q1 Q2 Q3 Q4 Q5 Q6
 
 * Analog blocks
 xanalog SWI0 SWI1 SWI2 SWI3 SWI4 SWI5 SWI6 SWI7 SWI8 SWI9 SWI10
-+ SWQ0 SWQ1 SWQ2 SWQ3 SWQ4 SWQ5 SWQ6 SWQ7 SWQ8 SWQ9 SWQ10 CLK CLKB IREF OUTP OUTN VDD VSS iqmod_analog
++ SWQ0 SWQ1 SWQ2 SWQ3 SWQ4 SWQ5 SWQ6 SWQ7 SWQ8 SWQ9 SWQ10 CLK CLKB DCLK IREF OUTP OUTN VDD VSS iqmod_analog
 
 * Wire loads of the switch lines
 CWSWI0 SWI0 VSS 3f
@@ -37,13 +37,13 @@ CWSWQ10 SWQ10 VSS 3f
 
 .ends iqmod
 
-* Analog part of the modulator, driven by the DAC switch lines
+* Analog part of the modulator, driven by the DAC switch lines, which the DACs latch on DCLK's falling edge
 .subckt iqmod_analog SWI0 SWI1 SWI2 SWI3 SWI4 SWI5 SWI6 SWI7 SWI8 SWI9 SWI10
-+ SWQ0 SWQ1 SWQ2 SWQ3 SWQ4 SWQ5 SWQ6 SWQ7 SWQ8 SWQ9 SWQ10 CLK CLKB IREF OUTP OUTN VDD VSS
++ SWQ0 SWQ1 SWQ2 SWQ3 SWQ4 SWQ5 SWQ6 SWQ7 SWQ8 SWQ9 SWQ10 CLK CLKB DCLK IREF OUTP OUTN VDD VSS
 
 * DACs, unary lines first
-xdaci SWI4 SWI5 SWI6 SWI7 SWI8 SWI9 SWI10 SWI0 SWI1 SWI2 SWI3 DAC_IP DAC_IN VBP VBPC VDD VSS iq_dac
-xdacq SWQ4 SWQ5 SWQ6 SWQ7 SWQ8 SWQ9 SWQ10 SWQ0 SWQ1 SWQ2 SWQ3 DAC_QP DAC_QN VBP VBPC VDD VSS iq_dac
+xdaci SWI4 SWI5 SWI6 SWI7 SWI8 SWI9 SWI10 SWI0 SWI1 SWI2 SWI3 DCLK DAC_IP DAC_IN VBP VBPC VDD VSS iq_dac
+xdacq SWQ4 SWQ5 SWQ6 SWQ7 SWQ8 SWQ9 SWQ10 SWQ0 SWQ1 SWQ2 SWQ3 DCLK DAC_QP DAC_QN VBP VBPC VDD VSS iq_dac
 
 * Bias
 xbias IREF VBP VBPC VBO VBN VDD VSS bias
@@ -72,5 +72,6 @@ CWVBO VBO VSS 10f
 CWVBN VBN VSS 10f
 CWOUTP OUTP VSS 5f
 CWOUTN OUTN VSS 5f
+CWDCLK DCLK VSS 10f
 
 .ends iqmod_analog
