@@ -68,6 +68,55 @@ VBP and VBPC slow behind the wider DAC
    bench VBP took 58 ns and VBPC 59 ns to settle at ff_hot. The replica now carries 52 µA and the VBPC
    diode 13 µA, 1.3 times their former currents at the same density, which gives 47 and 48 ns.
 
+Carrier from the DAC's code transitions
+   With the full-scale tone the settled staircase of each DAC pair was symmetric to 0.35 mV, but the
+   mean of its differential voltage over the record sat -1.05 mV (I) and -0.84 mV (Q) away from it at
+   tt, and -2.1 and -2.0 mV at ss_cold. The carrier with the tone read -49.5 dBc at tt and -43.3 dBc at
+   ss_cold, against about -60 dBc from the static phasor. A 0 V source in series with every switch drain
+   showed where it came from. The four cells on set-type flops (dfstp) each carried 0.21 to 0.24 µA of
+   offset current at tt (0.49 to 0.53 µA at ss_cold), and the reset-type cells about a quarter of that.
+   A set-type flop's output rises 119 ps later than it falls at tt (296 ps at ss_cold), so its cell keeps
+   its current on the N side too long once in each tone period. The one-inverter and two-inverter switch
+   drivers add a smaller asymmetry of about 25 to 30 ps. The charge on the cascode drain adds nothing:
+   the sum of each pair's currents has no dynamic part. Every cell now has a latch, transparent while
+   DCLK is low, whose two matched sides drive the switch drivers, so every cell switches on DCLK's
+   falling edge whatever flop drives its line. The offset is now within ±0.21 mV in every sample, and
+   the carrier with the tone reads -58 to -60 dBc without mismatch.
+
+Clocked NAND latch over the supply goal
+   A first latch of two clocked NANDs met the offset but drew 41 µA at tt and took the supply to
+   3.606 mA, over the 3.6 mA goal of that time. The latch is now a cross-coupled pair written through
+   two minimum access nfets, which draws 31 µA with its two DCLKB inverters.
+
+Latch writes lost under mismatch
+   With the latch's second input taken from its first, the access nfet pulled the first input to 0.22 V,
+   which flipped the second and wrote the old state back. Four of 8 samples at ss_cold failed to write
+   and read carriers up to -12.6 dBc. Each side now takes the line through its own inverter. A
+   200-instance mismatch run of the latch, 5 writes each, saw no failure at ss_cold, ff_hot, sf at
+   -40 °C and 1.62 V, or ss at 1.45 V, and caught 9 failures in 300 writes of the faulty version.
+
+Thin latch hold at ff_hot
+   With a 1 µm nfet in the DCLKB inverter, DCLKB was still at 0.28 V when the first switch line moved at
+   ff_hot, about 25 ps of hold margin. The nfet is 2 µm, which closes the latches 89 ps before the lines
+   move. Delay on the DCLK route to the DACs eats into this margin in the chip.
+
+dac_op stopped on a clocked DCLK
+   Driven through 50 Ohm with no capacitance on the node, the dac_op tone record stopped on a time step
+   too small at a falling DCLK edge after 120 ns. A 10 fF wire load, as iqmod has, cured it.
+
+Reconstruction pole outside its window at the crossed corners
+   The pole read 88.6 MHz with ff transistors, 1.98 V and 85 °C and res and cap high, and 171.3 MHz with
+   ss transistors, 1.62 V and -40 °C and res and cap low, against 100 to 165 MHz. R_L moves by 1.172 and
+   0.829 there (res_high_po's corner and its 0.51e-3/K body coefficient) and the 27.6 µm MIM by 1.123
+   and 0.884, so R·C spreads 1.80 and the measured pole 1.93, against the window's 1.65. Every other
+   resistor of the kit also has a positive coefficient and the vertical-plate capacitors follow the cap
+   corner more than the MIM, but the n+/p-well junction follows the transistor corner (1.13 fF/µm² at ff,
+   1.55 at ss) and so moves against the MIM at these corners. About 55% of each node's capacitance is now
+   an 800 µm² junction beside a 17.5 µm MIM, which gives 104 to 159 MHz over the sign-off and crossed
+   passive corners and 111 to 148 MHz at the other five crossings (``make dac-attempts``). The junction's
+   capacitance falls about 20% from the bottom of the swing to the top, a mild nonlinearity, and the
+   image rejection and carrier of the ssb bench moved by under 0.2 and 0.4 dB.
+
 quad_divider, lo_driver and switch_quad
 ---------------------------------------
 
@@ -120,6 +169,30 @@ Layout script details
    when rounding leaves its box 5 nm short, which disconnected the driver inputs in one size, so via
    centres are snapped to the 5 nm grid. Unused poly-contact pads of single-finger devices were under the
    metal-1 minimum area and their gate bars are wider.
+
+LO phase mismatch set in the divider
+   ``make mismatch`` read a σ of 0.79° for the LO phase error at the TG gates at ss_cold, against the
+   0.5° line of the image budget. A run of each device's threshold sensitivity on the divider and core
+   put 0.67° of a predicted 0.71° in the divider and only 0.23° in the drivers, because the partner NAND
+   lets only the falling divider outputs set the crossing. The small nfets were worst, since the kit
+   scales the nfet's threshold mismatch up for short, narrow devices and the pfet's not. The divider's
+   data-stage pull-ups are now 5.76 µm (from 3.84), its output pull-downs 3.0 µm (from 1.26), and its
+   clocked keepers 1.26 and 0.84 µm (from 2.52 and 1.26), which never fight the data stage. The σ at
+   ss_cold is 0.375° in 16 samples, for 0.008 mA more at tt.
+
+Wider NAND pullup lengthened the commutator gap
+   Widening the driver's MPA to 9 µm cut its share of the phase error from 0.21° to 0.09°, but it speeds
+   only the break side of break-before-make, so the gap grew by 8 ps at tt for 0.014 mA more. It was left
+   at 6 µm.
+
+Sum pole low on the drawn core
+   The switch_ron bench drove the switch_quad schematic, which lacks the drawn sum node's wiring, and
+   read 849 to 869 MHz while the model's pole on the extracted core read 796 to 828 MHz. It now drives
+   the extracted mixer_core with its LO inputs held. One MIM unit a side less still read 700 MHz with
+   ff transistors at 85 °C and res and cap high, because the body of each 5.73 µm R_S puts about 16 fF on
+   the sum node against 9.5 fF of a 2 µm MIM unit. R_S is now drawn 2.85 µm wide at 25.1 µm, the same
+   3.0 kOhm, with one MIM unit a side, which gives 821 to 1279 MHz over the sign-off and crossed passive
+   corners. The core's area fell from 3,944 to 2,790 µm².
 
 out_buffer
 ----------
@@ -314,9 +387,21 @@ Gate netlist of a decode with a constant line
 Switch lines skewed by flop type
    The registers that reset to 1 are set-type flops (dfstp), slower from clock to output than the
    reset-type flops (dfrtp). After the flow the 22 lines reach the DACs between 1.49 and 2.14 ns after
-   DCLK at the slow corner. No row bounds it, and it adds to the DAC's glitch energy. It is not changed.
+   DCLK at the slow corner. The DAC cells' latches now take the lines half a DCLK period later, so the
+   skew no longer reaches the switches (see Carrier from the DAC's code transitions).
 
 Weak second circuit fault
    The first candidate for the second circuit fault, the Q DAC's cascode gates tied to VBP, moved the
    Q DAC step by only 0.48% at tt, inside the 1% balance row. The fault that went in swaps VBP and VBPC
    at the Q DAC, which a designer can do by transposing two ports, and moves the step by 52%.
+
+Core configuration without its locked corners
+   Once the core's corners were locked, ``signoff lock`` failed on every configuration until the project
+   held a copy of the locked file. signoff/mixer_core.toml now includes it in place of its own kind, kit
+   and corners.
+
+Dynamic offset window holds part of the LO ripple
+   The dynamic offset takes each settled level as the mean of the last 4 ns before an update, which is
+   1.6 LO periods, so part of the 400 MHz ripple on the DAC nodes stays in it. At tt the I pair reads
+   -0.13 mV with 4 ns and within ±0.02 mV with a window of one or two whole LO periods. The row keeps the
+   4 ns window, which reads on the high side.

@@ -247,3 +247,107 @@ Review of the plan for the remaining work
      - The ``buffer``, ``lo_edges`` and ``switch_ron`` benches drive their neighbours from the real DAC
        pair and bias, and ``dac_op`` sets its sum stand-in to I_FS·R_L/2 from its own open-circuit run.
      - The block rows at every corner.
+
+Review of the drawn core and the model
+--------------------------------------
+
+The landed design, with every specification row met, was reviewed by reading its netlists, its sign-off
+report and the ``ssb`` records of the sign-off run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - The DAC transitions add a differential offset that depends on the signal. At tt the mean of
+       DAC_IP - DAC_IN over the tone record sat about 1 mV from the mean of its settled levels, and the
+       carrier with the tone read -49.5 dBc at tt and -43.3 dBc at ss_cold against about -60 dBc static.
+     - Serious
+     - A latch in every DAC cell, transparent while DCLK is low, with matched sides into the switch
+       drivers, so every cell switches on DCLK's falling edge whatever flop drives its line.
+     - Rows dac_dynamic_offset_i and dac_dynamic_offset_q (±0.25 mV) with 8 samples at every corner;
+       carrier_leakage with its -45 dBc goal; the model bench's carrier_excess_db with its 3 dB goal.
+   * - X2
+     - The LO phase error at the TG gates had a σ of 0.79° at ss_cold against the budget's 0.5°, and 2 of
+       32 samples fell under the 36 dB image goal.
+     - Serious
+     - The divider's falling-edge devices, which set the crossing, were widened and its keepers shrunk.
+     - ``make mismatch`` at ss_cold and ff_hot, recorded.
+   * - X3
+     - Three block targets kept the sign-off open: the sum pole at ff, 85 °C, res and cap high, the
+       reconstruction pole at the two crossed passive corners, and the buffer gain at ff_hot.
+     - Minor
+     - R_S drawn 2.85 µm wide with one sum MIM unit a side; part of each reconstruction MIM replaced by an
+       n+/p-well junction that follows the transistor corner; buffer_gain given out_of_reach with three
+       recorded designs.
+     - ``signoff run --release`` on the three configurations; the records of ``make buffer-attempts`` and
+       ``make dac-attempts``.
+   * - X4
+     - The core's configuration carried its own corners.
+     - Minor
+     - signoff/mixer_core.toml includes the locked mixer_core.limits.toml.
+     - ``signoff lock``.
+   * - X5
+     - The datasheet's typical output common mode mixed nominal tt with sample 1 at the other corners,
+       and the bias_start bench was listed with no row.
+     - Minor
+     - The model bench prints the output common mode of its nominal whole-circuit run at every corner,
+       which the datasheet quotes. bias_start left the sign-off configuration and runs in ``make crossed``.
+     - The datasheet's typical table; the crossed-corner records.
+   * - X6
+     - The sum-pole row read the switch_quad schematic of a drawn cell, 40 to 50 MHz above the drawn node.
+     - Minor
+     - switch_ron drives the extracted mixer_core with its LO inputs held.
+     - Row sum_pole at every sign-off and crossed corner.
+
+Review of the plan for release and calibration
+----------------------------------------------
+
+The plan's sections on release and carrier calibration were reviewed against the landed design. The
+calibration is not built yet, so its findings stay open except where this release carries them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Y1
+     - A loop that nulls the static carrier leaves the carrier that the transitions add, -42.0 to
+       -44.7 dBc at ss_cold.
+     - Serious
+     - The cure of X1 first, with its dynamic-offset rows. The model's dynamic offset is open, in a later
+       issue.
+     - Rows dac_dynamic_offset_i and dac_dynamic_offset_q. The calibration check on transistors is open,
+       in a later issue.
+   * - Y2
+     - The parameter run and the transistor check of a calibration would simulate different chips.
+     - Serious
+     - Open, in a later issue.
+     - Open, in a later issue.
+   * - Y3
+     - Taking eight trim steps off code 64 rests on the trim step's ratio to the LSB.
+     - Serious
+     - Open, in a later issue.
+     - Open, in a later issue.
+   * - Y4
+     - The crossed rows could not reach a release, because they lived only in a recorded sweep.
+     - Serious
+     - signoff/crossed.toml holds the two crossed passive corners, nominal, with the sum-pole and
+       reconstruction-pole rows and an ssb image-rejection row at the worst DCLK phase that
+       ``make dclk-phase-crossed`` found there. The LO's cost went into the supply table of the design
+       notes.
+     - ``signoff run --release signoff/crossed.toml``.
+   * - Y5
+     - A transistor check of the calibration at 8 samples a corner takes CI past 30 minutes.
+     - Minor
+     - Open, in a later issue.
+     - Open, in a later issue.
