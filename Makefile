@@ -13,7 +13,7 @@ CONFIG := signoff/iqmod.toml
 # Simulations at once in the design attempts and the crossed DCLK sweep
 JOBS ?= 2
 
-.PHONY: all build netlist logic typical test unit signoff duty dclk-phase crossed mismatch picture plots flow cost clean \
+.PHONY: all build netlist logic typical test unit signoff release duty dclk-phase crossed mismatch picture plots flow cost clean \
   buffer-attempts dac-attempts dclk-phase-crossed supply-split
 
 all: build typical
@@ -82,6 +82,18 @@ signoff: build
 	@for config in $(CONFIGS); do \
 	  log=build/signoff-$$(basename $$config .toml).log; \
 	  tail -n 1 $$log | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "$$config: $$(tail -n 1 $$log)"; exit 1; }; \
+	done
+
+# The release bars on every configuration; each must end PASS
+release: build
+	@mkdir -p build
+	@for config in $(CONFIGS); do \
+	  log=build/release-$$(basename $$config .toml).log; \
+	  signoff run --release $$config | tee $$log; \
+	done
+	@for config in $(CONFIGS); do \
+	  log=build/release-$$(basename $$config .toml).log; \
+	  tail -n 1 $$log | grep -Eq '^SIGNOFF PASS' || { echo "$$config: $$(tail -n 1 $$log)"; exit 1; }; \
 	done
 
 # Recorded sweeps of what the locked benches hold fixed

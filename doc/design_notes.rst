@@ -104,6 +104,19 @@ dac_op stopped on a clocked DCLK
    Driven through 50 Ohm with no capacitance on the node, the dac_op tone record stopped on a time step
    too small at a falling DCLK edge after 120 ns. A 10 fF wire load, as iqmod has, cured it.
 
+Dynamic offset spread under mismatch
+   The sign-off's 8 samples a corner hold the dynamic offset within ±0.21 mV, but ``make mismatch`` at
+   ss_cold reads -0.32 to +0.18 mV over 32 samples (σ 0.11 mV), with 5 of its 64 values outside
+   ±0.25 mV. At ff_hot all 64 lie within -0.21 to +0.12 mV. A fit of the 32 ss_cold samples against the
+   threshold difference of each matched pair, weighted by cell current, explains 89% of the variance.
+   The latch's minimum access nfets (σVth about 55 mV at 0.42/0.15 µm, with the kit's small-geometry
+   factor) take 52% of it through the write race against the keeper, and the unary switch pair 15%. In
+   sample 21 a 2σ access draw moved one unary cell's P/N crossover by 65 ps on rising codes only, which
+   is -0.09 mV. Access nfets of 0.84/0.15 µm brought the bad samples in by 0.06 to 0.17 mV but left
+   sample 21 at -0.26 mV, short of halving σ, so the change was not taken. Longer access nfets
+   (0.84/0.3 µm, with a wider DCLKB inverter for the hold margin) and a larger switch pair were not
+   tried.
+
 Reconstruction pole outside its window at the crossed corners
    The pole read 88.6 MHz with ff transistors, 1.98 V and 85 °C and res and cap high, and 171.3 MHz with
    ss transistors, 1.62 V and -40 °C and res and cap low, against 100 to 165 MHz. R_L moves by 1.172 and

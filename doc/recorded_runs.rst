@@ -157,8 +157,9 @@ DCLK phase at the crossed passive corners (``make dclk-phase-crossed``)
 ----------------------------------------------------------------------
 
 The same five DCLK phases run at the two corners where the passives move against the transistors,
-without mismatch, through ``scripts/crossed.toml``. The reconstruction pole is outside its window at
-both, and these runs show what that costs in the hold image.
+without mismatch, through ``scripts/crossed.toml``, on the final design (DAC latches, reconstruction
+junctions, the resized divider and the redrawn core). The DAC cells switch on DCLK's falling edge, which
+is two LO periods after the rising edge, so each row also gives the update's place in the LO period.
 
 .. list-table::
    :header-rows: 1
@@ -167,24 +168,25 @@ both, and these runs show what that costs in the hold image.
      - Image rejection, ff, res and cap high
      - Image rejection, ss, res and cap low
    * - 0.3125 ns
-     - **52.1 dB**
-     - 50.0 dB
+     - 52.3 dB
+     - 52.8 dB
    * - 0.8125 ns
-     - 52.6 dB
-     - **49.8 dB**
+     - **51.3 dB**
+     - 50.7 dB
    * - 1.3125 ns
-     - 56.4 dB
-     - 54.3 dB
+     - 53.7 dB
+     - **50.2 dB**
    * - 1.8125 ns
-     - 53.1 dB
-     - 60.7 dB
+     - 58.0 dB
+     - 50.7 dB
    * - 2.3125 ns
-     - 52.2 dB
-     - 52.5 dB
+     - 56.9 dB
+     - 54.1 dB
 
-The worst phase (in bold) is 0.3125 ns at ff with res and cap high and 0.8125 ns at ss with res and cap
-low, and ``signoff/crossed.toml`` sets each corner's DCLK phase to it. The wanted sideband reads 219.6 to
-219.8 mV and 199.0 to 199.1 mV, and the carrier -51.1 to -53.5 dBc and -40.8 to -44.7 dBc.
+The worst phase (in bold) is 0.8125 ns at ff with res and cap high and 1.3125 ns at ss with res and cap
+low, and ``signoff/crossed.toml`` sets each corner's DCLK phase to it. The wanted sideband reads 263.2
+to 263.4 mV and 215.1 mV, and the carrier -58.0 to -61.1 dBc and -56.6 to -56.9 dBc. Before the latches
+and junctions went in, the same sweep found 0.3125 ns (52.1 dB) and 0.8125 ns (49.8 dB).
 
 Buffer gain attempts (``make buffer-attempts``)
 -----------------------------------------------
@@ -307,16 +309,16 @@ ceiling, where the sign-off corners ff_hot and ss_cold now set the spread (1.51)
 source and cascode margins are those of today's design, because the DC operating point does not change.
 In the ``ssb`` bench without mismatch, the same copy reads within 0.03 mV of today's wanted sideband,
 0.2 dB of its image rejection and 0.4 dB of its carrier at ss_cold and ff_hot, so the junction's
-nonlinearity does not show in the whole-circuit rows. The change belongs to iq_dac, whose schematic
-another branch is changing, so it is not on this branch.
+nonlinearity does not show in the whole-circuit rows. iq_dac now carries the last of these designs.
 
 Mismatch (``make mismatch``)
 ----------------------------
 
 The ``ssb`` bench runs with 32 fixed-seed mismatch samples at ss_cold and at ff_hot, with the extracted
-mixer_core. The records keep every sample's row values, the I/Q swing and phase errors at the DAC nodes
-and the LO phase error at the TG gates among them. The loaded-swing and bench-duty rows hold at tt
-alone and are printed at these corners only because the command names the corner.
+mixer_core, on the final design. Samples 1 to 8 are the sign-off's own. The records keep every sample's
+row values, the I/Q swing and phase errors at the DAC nodes and the LO phase error at the TG gates among
+them. The loaded-swing and bench-duty rows hold at tt alone and are printed at these corners only
+because the command names the corner.
 
 .. list-table::
    :header-rows: 1
@@ -325,29 +327,34 @@ alone and are printed at these corners only because the command names the corner
      - ss_cold
      - ff_hot
    * - Image rejection (at least 30 dB; goal 36 dB)
-     - 34.6 dB (sample 9)
-     - 39.3 dB (sample 9)
-   * - Carrier leakage (at most -30 dBc; goal -36 dBc)
-     - -38.4 dBc (sample 22)
-     - -43.0 dBc (sample 22)
+     - 39.7 dB (sample 24)
+     - 43.3 dB (sample 4)
+   * - Carrier leakage (at most -30 dBc; goal -45 dBc)
+     - -44.1 dBc (sample 32)
+     - -44.0 dBc (sample 32)
    * - Wanted sideband (at least 120 mV; goal 160 mV)
-     - 225.9 mV (sample 10)
-     - 184.6 mV (sample 10)
+     - 261.4 mV (sample 32)
+     - 197.0 mV (sample 32)
+   * - Dynamic offset, I and Q (within ±0.25 mV)
+     - -0.32 mV (I, sample 21), -0.30 mV (Q, sample 31)
+     - -0.21 mV (I, sample 21), +0.12 mV (Q, sample 27)
    * - LO phase error at the TG gates, spread (σ)
-     - -1.85 to 1.86° (0.79°)
-     - -0.72 to 0.64° (0.28°)
+     - -0.53 to 1.10° (0.36°)
+     - -0.15 to 0.19° (0.09°)
    * - I/Q swing error at the DAC nodes, spread (σ)
-     - -0.82 to 1.19% (0.46%)
-     - -0.74 to 1.05% (0.39%)
+     - -0.99 to 0.75% (0.37%)
+     - -0.85 to 0.66% (0.31%)
    * - I/Q phase error at the DAC nodes, spread
-     - -0.20 to 0.26°
-     - -0.12 to 0.16°
+     - -0.18 to 0.15°
+     - -0.04 to 0.10°
 
-Every row holds in all 64 samples. The image-rejection goal of 36 dB, which the sign-off judges on its
-own 8 samples a corner (worst 37.6 dB), is missed by two of the 32 samples at ss_cold: 34.6 dB in sample
-9 and 35.1 dB in sample 30. In both the LO phase error at the TG gates is about 1.85°, with under 0.5% of
-swing error, so the LO timing mismatch sets the image at the slow corner. Its σ of 0.79° at ss_cold is
-above the 0.5° that the image budget's mismatch line (1.5° as 3σ) allows, and it falls to 0.28° at
-ff_hot, where the edges are faster. Of the 0.79°, an 8-sample run of the ``lo_edges`` bench at ss_cold,
-made before the NAND stack was widened for the crossed corners, put about 0.3° (σ) at the divider's
-outputs and the rest in the LO drivers.
+Every specification row holds in all 64 samples, and image rejection is at least 36 dB in every one.
+The σ of the LO phase error at ss_cold is 0.36°, under the 0.5° of the image budget's mismatch line,
+against 0.79° before the divider was resized.
+
+Two margins are missed outside the sign-off's 8 samples. Sample 32 reads -44.1 dBc of carrier at ss_cold
+and -44.0 dBc at ff_hot, against the -45 dBc goal, from the static offset of its R_L pair and current
+cells. The dynamic offset lies outside ±0.25 mV in 5 of the 64 values at ss_cold (I in samples 19, 21,
+25 and 31, Q in sample 31, -0.25 to -0.32 mV), with a σ of 0.11 mV on each pair. The design notes give
+its cause, the latch's minimum access nfets and the unary switch pairs. At ff_hot all 64 lie within
+-0.21 to +0.12 mV. The sign-off's own samples hold both rows at every corner.

@@ -7,17 +7,17 @@ module iqmod_model #(
     parameter real V_OS_I     = 0.0,         // open-circuit DAC offset at code 63.5, V differential
     parameter real V_LSB_Q    = 8.18e-3,
     parameter real V_OS_Q     = 0.0,
-    parameter real F_DAC_I    = 97e6,        // reconstruction pole of each DAC, Hz
-    parameter real F_DAC_Q    = 97e6,
-    parameter real K_I_RE     = 0.901,       // complex gain of the I commutator path against ideal +-1 commutation
+    parameter real F_DAC_I    = 104e6,       // reconstruction pole of each DAC, Hz
+    parameter real F_DAC_Q    = 104e6,
+    parameter real K_I_RE     = 0.989,       // complex gain of the I commutator path against ideal +-1 commutation
     parameter real K_I_IM     = 0.0,
-    parameter real K_Q_RE     = 0.901,       // same for Q, whose LO leads I's by 90 degrees
+    parameter real K_Q_RE     = 0.989,       // same for Q, whose LO leads I's by 90 degrees
     parameter real K_Q_IM     = 0.0,
-    parameter real CARRIER_RE = 0.17e-3,     // carrier phasor at the sum node before the sum pole, V peak differential
-    parameter real CARRIER_IM = -0.22e-3,
-    parameter real F_SUM      = 837e6,       // sum-node pole, Hz
-    parameter real G_BUF      = 0.882,       // follower gain
-    parameter real V_CM       = 1.0,         // output common mode, V
+    parameter real CARRIER_RE = 0.20e-3,     // carrier phasor at the sum node before the sum pole, V peak differential
+    parameter real CARRIER_IM = -0.24e-3,
+    parameter real F_SUM      = 980e6,       // sum-node pole, Hz
+    parameter real G_BUF      = 0.868,       // follower gain
+    parameter real V_CM       = 0.84,        // output common mode, V
     parameter real STEP       = 156.25e-12   // update step, s (1/8 of the 800 MHz CLK period)
 ) (
     input  logic        clk,          // 800 MHz LO clock; the model divides it by two
