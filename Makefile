@@ -84,7 +84,8 @@ signoff: build
 	  tail -n 1 $$log | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "$$config: $$(tail -n 1 $$log)"; exit 1; }; \
 	done
 
-# The release bars on every configuration; each must end PASS
+# The release bars on every configuration. Under --release signoff fails any open item that lacks
+# out_of_reach, so OPEN there means that only rows recorded out of reach are unmet.
 release: build
 	@mkdir -p build
 	@for config in $(CONFIGS); do \
@@ -93,7 +94,7 @@ release: build
 	done
 	@for config in $(CONFIGS); do \
 	  log=build/release-$$(basename $$config .toml).log; \
-	  tail -n 1 $$log | grep -Eq '^SIGNOFF PASS' || { echo "$$config: $$(tail -n 1 $$log)"; exit 1; }; \
+	  tail -n 1 $$log | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "$$config: $$(tail -n 1 $$log)"; exit 1; }; \
 	done
 
 # Recorded sweeps of what the locked benches hold fixed

@@ -43,7 +43,8 @@ Ports
      - Complementary 800 MHz CMOS clock, 50 ± 0.25% duty cycle at the crossing
    * - DCLK
      - input
-     - 100 MHz DAC clock. Codes are taken on its rising edge.
+     - 100 MHz DAC clock. Codes are taken on its rising edge, and the DAC outputs change on its
+       falling edge.
    * - RST_N
      - input
      - Asynchronous reset, active low. Sets the switch registers to mid-scale (code 64).
@@ -356,7 +357,11 @@ in a 60 µm by 60 µm die (106 cells without fill), with a 10 ns clock on DCLK, 
 (ss, 100 °C, 1.60 V) and fast (ff, -40 °C, 1.95 V) Liberty corners and a 5% derate. Setup slack is
 1.757 ns at the slow corner, hold slack 0.411 ns at the fast corner, and detailed routing ends with no
 violation. The switch lines reach the DACs 1.49 to 2.14 ns after DCLK at the slow corner, because the
-flops that reset to 1 are slower set-type cells.
+flops that reset to 1 are slower set-type cells. Each DAC cell holds its line in a latch that is
+transparent while DCLK is low, so every cell switches on DCLK's falling edge, 5 ns after the codes are
+taken, whatever flop drives it. This aligns the switch edges, which would otherwise leave a carrier
+that depends on the signal. The latches close 89 ps before the first line moves at ff_hot, so the DCLK
+route to the DACs must not lag the logic's clock by more than that.
 
 The logic testbench walks every code through the decoder on the RTL and on the gate netlist, then
 drives the model from iqmod_logic with the full-scale tone. It checks that the wanted sideband lies on
@@ -369,7 +374,7 @@ Layout
 .. image:: mixer_core_layout.png
 
 mixer_core (the four LO driver chains and the switch quad with its sum resistors and MIMs) is drawn by
-``layout/mixer_core.tcl`` in 3,944 µm². ``signoff run signoff/mixer_core.toml`` finds no DRC error in
+``layout/mixer_core.tcl`` in 2,790 µm². ``signoff run signoff/mixer_core.toml`` finds no DRC error in
 KLayout's and Magic's rules, an LVS match, and an I/Q skew of 0.0005 ps on the extracted core (limit
 2 ps). The other blocks are not drawn.
 
