@@ -23,8 +23,9 @@ baseband tone put the wanted sideband above the carrier. To move it below, you n
 Every figure below names the run that made it and whether it comes from the extracted layout of
 mixer_core (the other analog blocks as schematics and the logic as the kit's standard cells), from
 schematics alone, or from the real-number model. Unless a row says otherwise, the figures are from one
-``make signoff`` run (``signoff run signoff/mixer_core.toml`` and ``signoff run signoff/iqmod.toml``)
-at the three sign-off corners, with 8 fixed-seed mismatch samples a corner where a row takes samples.
+clean-clone ``make test`` run (``signoff run`` on ``signoff/mixer_core.toml``, ``signoff/iqmod.toml``
+and ``signoff/crossed.toml``) at the three sign-off corners, with 8 fixed-seed mismatch samples a corner
+where a row takes samples.
 
 Ports
 -----
@@ -81,7 +82,7 @@ Operating conditions
 
 The benches drive CLK, CLKB and DCLK through 50 Ω with 50 ps edges, with the DCLK rising edge 312.5 ps
 after a CLK rising edge. The recorded ``make dclk-phase`` run moves that edge through the LO period
-and reads 50.2 to 55.1 dB of image rejection at tt, and ``make duty`` reads 40.9 dB at tt with CLK at
+and reads 49.8 to 55.7 dB of image rejection at tt, and ``make duty`` reads 40.4 dB at tt with CLK at
 50.25% duty (extracted mixer_core, no mismatch).
 
 Electrical characteristics
@@ -101,47 +102,47 @@ before any trim. "Extracted" means mixer_core as Magic extracts it, with the oth
      - Source
    * - Image rejection before trim
      - at least 30 dB
-     - 37.6 dB
-     - ss_cold, sample 7
+     - 41.7 dB
+     - ss_cold, sample 5
      - extracted, ``ssb``
    * - Carrier leakage before trim
      - at most -30 dBc
-     - -40.4 dBc
-     - ss_cold, sample 4
+     - -46.4 dBc
+     - ss_cold, sample 1
      - extracted, ``ssb``
    * - Single-sideband output, peak differential, 0.5 pF per side
      - at least 120 mV
-     - 185.7 mV
-     - ff_hot, sample 6
+     - 197.2 mV
+     - ff_hot, sample 5
      - extracted, ``ssb``
    * - Supply current, tt, 1.8 V, 27 °C, full-scale tone
      - at most 4.0 mA
-     - 3.56 mA
+     - 3.37 mA
      - tt
      - extracted, ``ssb``
    * - EVM, 10 Msymbol/s π/4-QPSK, roll-off 0.5, with each sample's gain, phase and offset
      - at most 6%
-     - 1.77%
-     - ss_cold, sample 6
+     - 1.20%
+     - ss_cold, sample 1
      - model, ``evm``
    * - Wanted sideband, model against transistors
      - within 0.5 dB
-     - 0.16 dB
+     - 0.15 dB
      - ff_hot
      - model and extracted, ``model``
    * - Wanted sideband from power-up
      - at least 120 mV
-     - 192.2 mV (225.9 mV at tt)
+     - 204.9 mV (251.3 mV at tt)
      - ff_hot
      - extracted, ``startup``
    * - Output buffer step overshoot
      - at most 10%
-     - 1.1%
-     - ff_hot
+     - 2.7%
+     - tt
      - extracted, ``buffer``
    * - Carrier leakage after offsetting the codes (stretch)
      - at most -40 dBc
-     - -52.2 dBc
+     - -58.1 dBc
      - ss_cold, sample 1
      - extracted, ``trim``
    * - Logic testbench failures and unknown outputs after reset
@@ -159,15 +160,22 @@ before any trim. "Extracted" means mixer_core as Magic extracts it, with the oth
      - 0
      - routed layout
      - OpenROAD flow, ``logic_flow``
+   * - Dynamic offset of each DAC pair with the tone (project row)
+     - within ±0.25 mV
+     - -0.18 mV (I), -0.23 mV (Q)
+     - ff_hot sample 3, ss_cold sample 3
+     - extracted, ``ssb``
 
 The image-rejection and carrier figures at every corner and sample are plotted below. Over the 24
-samples the worst I/Q gain error that the model takes is 0.57% and the worst phase error 1.53° (both
-ss_cold). A recorded 32-sample run (``make mismatch``) at ss_cold found 2 samples under 36 dB of image
-rejection (34.6 dB at worst), because the LO phase error at the TG gates has a σ of 0.79° there. Every
-row held in all 64 of its samples.
+samples the worst I/Q gain error that the model takes is 1.01% (tt, sample 8) and the worst phase
+error 0.45° (ss_cold, sample 1). A recorded 32-sample run (``make mismatch``) at ss_cold and ff_hot
+holds every specification row and at least 39.7 dB of image rejection in all 64 samples, with a σ of
+0.36° for the LO phase error at the TG gates at ss_cold. Outside the sign-off's own samples, sample 32
+reads -44.1 dBc of carrier at both corners, and the dynamic offset reaches -0.32 mV in one ss_cold
+sample (see the recorded runs).
 
-Typical values at the three corners, without mismatch, from the ``model`` bench's whole-circuit run and
-the ``ssb`` run:
+Typical values at the three corners, without mismatch, from the ``model`` bench's whole-circuit run
+(extracted mixer_core), which is the ``ssb`` bench's record without mismatch:
 
 .. list-table::
    :header-rows: 1
@@ -177,21 +185,21 @@ the ``ssb`` run:
      - ss_cold
      - ff_hot
    * - Wanted sideband, mV peak differential
-     - 225.9
-     - 234.6
-     - 192.1
+     - 251.4
+     - 272.0
+     - 204.9
    * - Image rejection, dB
-     - 50.2
-     - 55.0
-     - 47.6
+     - 52.1
+     - 57.0
+     - 49.9
    * - Carrier leakage, dBc
-     - -49.5
-     - -43.3
-     - -52.6
-   * - Output common mode, V (``ssb``, nominal tt, sample 1 at the others)
-     - 0.86
-     - 1.03
-     - 0.69
+     - -58.0
+     - -56.9
+     - -59.4
+   * - Output common mode, V
+     - 0.84
+     - 1.01
+     - 0.66
 
 .. image:: plots/corners.png
 
@@ -216,34 +224,36 @@ take them.
      - Level, tt
    * - Wanted sideband
      - 412.5 MHz
-     - 0 dBc (225.9 mV)
+     - 0 dBc (251.4 mV)
    * - Image
      - 387.5 MHz
-     - -50.2 dBc
+     - -52.1 dBc
    * - Carrier
      - 400 MHz
-     - -49.5 dBc
+     - -58.0 dBc
    * - DAC hold image, lower
      - 312.5 MHz
-     - -18.1 dBc
+     - -18.5 dBc
    * - DAC hold image, upper
      - 512.5 MHz
-     - -22.9 dBc
+     - -22.8 dBc
    * - LO third harmonic with the image
      - 1187.5 MHz
      - -21.7 dBc
    * - LO third harmonic with the wanted tone
      - 1212.5 MHz
-     - -66.3 dBc
+     - -65.0 dBc
    * - Baseband feedthrough and its hold images
      - 12.5, 112.5, 212.5 MHz
-     - -39.6, -34.5, -28.3 dBc
+     - -40.2, -35.3, -28.9 dBc
    * - Hold images mixed by the LO
      - 612.5, 712.5 MHz
-     - -33.2, -40.6 dBc
+     - -33.0, -40.5 dBc
 
-The levels are printed by ``scripts/datasheet_plots.py`` from the same run. At ss_cold the first
-circuit read -18.5 dBc at 312.5 MHz, -22.4 dBc at 512.5 MHz and -19.6 dBc at 1187.5 MHz.
+The levels down to the LO's third harmonic are printed by ``scripts/datasheet_plots.py`` from the same
+run, and the baseband and mixed hold-image levels are single-bin DFTs of the same record over the same
+80 ns. At ss_cold the first circuit read -18.5 dBc at 312.5 MHz, -22.4 dBc at 512.5 MHz and -19.6 dBc at
+1187.5 MHz.
 
 Modulation accuracy
 -------------------
@@ -257,8 +267,9 @@ the model. The symbols are shaped by a root-raised-cosine filter of roll-off 0.5
 receiver applies the matching filter, so the pair forms the raised cosine. EVM is the RMS error vector
 over the RMS reference after gain and carrier phase are fitted, with neither origin offset nor I/Q
 imbalance removed (Kamo, *All-digital design of a low-IF transmitter with Weaver image rejection*,
-section 3.2.2). The plot shows the worst sample, ss_cold sample 6 (1.77%), whose model has a 1.53° I/Q
-phase error and a 3.96 mV open-circuit offset on the I DAC. Over the 24 samples EVM is 0.44 to 1.77%.
+section 3.2.2). The plot shows the worst sample, ss_cold sample 1 (1.20%), whose model has a 0.45° I/Q
+phase error and open-circuit offsets of 1.87 mV on the I DAC and -2.76 mV on the Q DAC. Over the 24
+samples EVM is 0.52 to 1.20%.
 The 7-bit codes alone leave 0.3%.
 
 Real-number model
@@ -290,63 +301,63 @@ held static. The defaults in the model are the tt column.
      - 8.715
      - 7.248
    * - Path gain \|k\|
-     - 0.905
-     - 0.857
-     - 0.933
+     - 0.989
+     - 0.959
+     - 0.994
    * - Carrier phasor at the sum node, mV
-     - 0.27
-     - 0.27
-     - 0.22
+     - 0.31
+     - 0.34
+     - 0.29
    * - DAC pole, MHz
      - 104
-     - 84
+     - 85
      - 132
    * - Sum-node pole, MHz
-     - 818
-     - 796
-     - 828
+     - 980
+     - 1032
+     - 946
    * - Follower gain G_buf
-     - 0.882
-     - 0.911
-     - 0.822
+     - 0.868
+     - 0.901
+     - 0.803
    * - Wanted sideband, model against extracted, dB
-     - +0.10
-     - +0.05
-     - +0.16
+     - +0.08
+     - +0.04
+     - +0.15
    * - Image rejection, model and extracted, dB
-     - 51.1, 50.2
-     - 51.8, 55.0
-     - 49.4, 47.6
+     - 51.2, 52.1
+     - 51.8, 57.0
+     - 49.5, 49.9
    * - Carrier leakage, model and extracted, dBc
-     - -60.5, -49.5
-     - -59.6, -43.3
-     - -60.3, -52.6
+     - -60.0, -58.0
+     - -58.8, -56.9
+     - -59.0, -59.4
 
-The model's carrier leakage is 8 to 16 dB below the transistors' with the tone. Its carrier phasor is
-taken with static codes, while the full-scale tone moves the mean of the loaded DAC nodes by about
--1 mV on both I and Q at tt (read from the nominal ``ssb`` record), which the static runs do not
-contain. Use the transistor figures for carrier leakage. The sum-node pole of the model is taken with
-every DAC port of the core at AC ground and reads lower than the ``sum_pole`` block row (849 MHz at
-worst), which holds the DAC nodes through the commutators with the buffer as load.
+The model's carrier phasor is taken with static codes. With the DAC latches the code transitions add
+little to it, and the transistors' carrier with the tone lies within 2.1 dB of the model's at every
+corner (row carrier_excess, -0.4 to +2.1 dB). The model holds no dynamic offset of its own, so use the
+transistor figures for carrier leakage under mismatch. The model updates its DACs when the switch lines
+move, while the transistors' DAC cells switch on DCLK's falling edge, half a DCLK period later, which
+delays the output but changes no figure above.
 
 Reset and clocks
 ----------------
 
 RST_N low sets every switch register to mid-scale (64) at once, so both DACs sit half an LSB above
-zero. The output then carries a carrier of 2.6 mV at tt (2.9 mV at ss_cold, 2.2 mV at ff_hot, about
--39 dBc of the full-scale sideband), which is the ``model`` bench's own mid-scale record with the LO
-running. The logic testbench checks in Icarus that no switch line is unknown during and after reset,
+zero. The output then carries a carrier of 2.9 mV at tt (3.3 mV at ss_cold, 2.4 mV at ff_hot, about
+-39 dBc of the full-scale sideband), read over the last 10 ns of the ``model`` bench's own 12.5 ns
+mid-scale record with the LO running. The logic testbench checks in Icarus that no switch line is unknown during and after reset,
 with and without DCLK, on the RTL and the gate netlist.
 
 With DCLK stopped, the registers hold their last codes and the output is a steady carrier whose
 amplitude and phase the held codes set. The ``model`` bench's records with static codes show it: I at
-127 and Q at 64 give 237 mV at tt. With CLK stopped, the divider holds its state, one switch of each
+127 and Q at 64 give 263 mV at tt, over the same window. With CLK stopped, the divider holds its state, one switch of each
 pair stays on and the DAC voltages reach the output at baseband with no carrier. That case was not
 simulated.
 
-The bias lines settle within 1 mV 47.6 ns after VDD reaches 1.62 V at worst (ff_hot, extracted,
-``startup``). The same bench measures the wanted sideband from 80 ns after the start of a 5 ns supply
-ramp, and reads 192.2 mV at worst (ff_hot).
+The bias lines settle within 1 mV 47.7 ns after VDD reaches 1.62 V at worst (VBPC at ff_hot,
+extracted, ``startup``). The same bench measures the wanted sideband from 80 ns after the start of a
+5 ns supply ramp, and reads 204.9 mV at worst (ff_hot).
 
 Logic
 -----
@@ -381,14 +392,10 @@ KLayout's and Magic's rules, an LVS match, and an I/Q skew of 0.0005 ps on the e
 Open items
 ----------
 
-The following are measured and unmet, and stand on the pending list (``signoff/pending``):
-
-* The buffer's own gain target at 412.5 MHz (0.9) reads 0.823 at ff_hot and 0.881 at tt after three
-  attempts. The whole-circuit sideband rows hold.
-* At the crossed corner of ff transistors, 85 °C and res and cap high, the sum-node pole falls to
-  685 MHz against its 720 MHz floor (``make crossed``).
-* The reconstruction pole reads 88.6 MHz and 171.3 MHz at the two crossed corners where transistors and
-  passives move apart, against 100 to 165 MHz.
+The buffer's own gain target at 412.5 MHz (0.9) reads 0.809 at ff_hot and 0.870 at tt. Three recorded
+designs of out_buffer missed it (best 0.857 at ff_hot, drawing 0.56 mA more), so the row carries
+``out_of_reach`` and stays on the pending list (``signoff/pending``). The whole-circuit sideband rows
+hold.
 
 The plots in this document are generated by ``scripts/datasheet_plots.py`` (``make plots``) from the
 runs that ``make signoff`` leaves in ``build/signoff/iqmod/spec``, and the layout picture by

@@ -300,6 +300,12 @@ Buffer current moved to the LO drivers and DAC latches
    the sum pole with ff transistors at 85 °C and res and cap high falls from 684.5 to 671.0 MHz on the
    schematic bench.
 
+   The LO resizing then cost only 0.008 mA, because the crossing was set in the divider rather than the
+   drivers, and the DAC latches 0.031 mA (15.7 µA in the two DCLKB inverters, 15.4 µA in the writes).
+   The final design draws 3.37 mA at tt in the sign-off's ``ssb`` run, 0.23 mA under the goal, which is
+   left for the calibration blocks. The block split above was not remade on the final design, because
+   each record with the 0 V sources takes about 20 minutes.
+
 Buffer overshoot read from a broken operating point
    Fed by the real DACs and the extracted mixer_core, the buffer bench read 6.3% of step overshoot at
    ff_hot and 34.5% at ff and 85 C with 1.62 V. The gate cluster (step and tone sources, follower gate

@@ -6,8 +6,8 @@ row's ``out_of_reach`` or a proposed change rests on. ``doc/records/`` keeps wha
 command that made it and every row value, failures too. Each record names the netlists it simulated in
 its ``Not a sign-off`` line, and a record made in a project copy starts with the copy's changes.
 
-The ``make duty`` and ``make dclk-phase`` records were remade on the present circuit, with mixer_core
-as its extracted layout.
+Every record below was remade on the final design of this release, with mixer_core as its extracted
+layout, except the design attempts, which name the design they changed.
 
 CLK duty cycle (``make duty``)
 ------------------------------
@@ -25,37 +25,38 @@ specified range, at tt and ss_cold.
      - LO phase error at the TG gates
    * - tt
      - 49.75%
-     - 42.9 dB
-     - -49.6 dBc
-     - 0.46°
+     - 45.9 dB
+     - -59.0 dBc
+     - 0.50°
    * - tt
      - 50.25%
-     - 40.9 dB
-     - -49.9 dBc
-     - -0.46°
+     - 40.4 dB
+     - -57.9 dBc
+     - -0.52°
    * - ss_cold
      - 49.75%
-     - 47.3 dB
-     - -43.1 dBc
-     - 0.42°
+     - 51.3 dB
+     - -57.7 dBc
+     - 0.45°
    * - ss_cold
      - 50.25%
-     - 46.3 dB
-     - -43.1 dBc
-     - -0.41°
+     - 45.2 dB
+     - -57.5 dBc
+     - -0.44°
 
 The LO phase error follows the 0.45° that the image budget books for a 0.25% duty error. The bench's
 own duty-cycle row (bench_clock_duty, 50 ± 0.05%) reads missed in these records by design, because the
 sweep moves the duty cycle, so the command ends with exit status 1. The loaded-swing row holds at tt
-alone and reads 441.5 mV in the ss_cold record only because the command names that corner.
+alone and reads outside its window in the ss_cold record only because the command names that corner.
 
 DCLK phase (``make dclk-phase``)
 --------------------------------
 
 The DCLK rising edge, and the code changes with it, is moved through five points of the 2.5 ns LO
-period at tt: 0.3125, 0.8125, 1.3125, 1.8125 and 2.3125 ns after a CLK rising edge. Image rejection
-reads 50.2 to 55.1 dB and carrier leakage -48.0 to -50.9 dBc, with the wanted sideband between
-225.9 and 226.1 mV.
+period at tt: 0.3125, 0.8125, 1.3125, 1.8125 and 2.3125 ns after a CLK rising edge. The DAC cells switch
+on the falling edge, two LO periods later, so these are also the update's places in the LO period.
+Image rejection reads 49.8 to 55.7 dB and carrier leakage -58.0 to -58.8 dBc, with the wanted sideband
+between 251.4 and 251.5 mV.
 
 Crossed corners (``make crossed``)
 ----------------------------------
@@ -76,13 +77,13 @@ corners to the project's configuration.
      - ss with res and cap low
      - ff with res and cap high
    * - LO rise, ps (at most 60)
-     - 56.6
-     - 32.0
-     - 50.3
-     - 44.9
-     - 42.0
-     - 52.0
-     - 39.8
+     - 56.9
+     - 32.2
+     - 50.6
+     - 45.1
+     - 42.2
+     - 52.2
+     - 39.9
    * - LO overlap, ps (at most 0)
      - 0
      - 0
@@ -92,29 +93,29 @@ corners to the project's configuration.
      - 0
      - 0
    * - R_on, Ohm (at most 800)
-     - 770
-     - 269
-     - 547
-     - 396
-     - 474
-     - 469
-     - 385
+     - 728
+     - 226
+     - 504
+     - 353
+     - 432
+     - 427
+     - 343
    * - Sum pole, MHz (720 to 1350)
-     - 779
-     - 946
-     - 745
+     - 896
+     - 1089
+     - 847
+     - 1045
      - 903
-     - 794
-     - 1115
-     - **685**
+     - 1267
+     - 804
    * - Reconstruction pole, MHz (100 to 165)
-     - 120
-     - 129
-     - 113
-     - 126
-     - 120
-     - **171**
-     - **89**
+     - 112
+     - 147
+     - 124
+     - 147
+     - 111
+     - 152
+     - 104
    * - Source, cascode margin, mV (at least 0)
      - 98, 151
      - 300, 483
@@ -122,36 +123,35 @@ corners to the project's configuration.
      - 122, 298
      - 273, 289
      - 141, 144
-     - 259, 426
+     - 259, 425
    * - Buffer overshoot, % (at most 10)
-     - 0.4
-     - 1.2
-     - 0.4
-     - 0.7
-     - 0.3
-     - 0.8
-     - 0.2
+     - 2.1
+     - 3.1
+     - 1.6
+     - 2.5
+     - 1.9
+     - 2.2
+     - 2.0
    * - Buffer gain (at least 0.9)
-     - **0.854**
-     - 0.902
-     - **0.820**
+     - **0.841**
      - **0.894**
-     - **0.838**
-     - 0.910
-     - **0.835**
+     - **0.804**
+     - **0.885**
+     - **0.822**
+     - 0.903
+     - **0.822**
 
-The divider toggles at every crossed corner, and every bias line settles within 49.5 ns. The first run of
-this sweep found four more misses, which were mended at their cause and are in the design notes: the LO
-rise at ss, 85 °C and 1.62 V (65.9 ps), R_on there (864 Ohm), and the buffer overshoot at ff, 85 °C
-(34.5% and 13.1%), which came from the bench's operating point.
-
-Three misses remain and stand on the pending list. The sum pole falls to 685 MHz with ff transistors at
-85 °C and res and cap high, where the follower's input capacitance (69 fF at 85 °C against 45 fF at
-ss_cold) and R_S are both high. On the extracted core the same case reads about 4% lower. Only removing
-the sum MIMs met the floor at every corner, and that would depart from the specification's low-pass
-node with cap_mim_m3_1. The reconstruction pole is R_L times the reconstruction MIM, whose spread
-between these two passive corners (1.93) is wider than the 100 to 165 MHz window (1.65), so no single MIM
-size holds both. The buffer gain misses at five crossed corners as it does at tt and ff_hot.
+The records were remade on the final design (DAC latches, reconstruction junctions, the resized
+divider, R_S drawn 2.85 µm wide with one sum MIM unit a side, and the smaller buffer). Every row is met
+at every crossed corner except the buffer's own gain target, which misses at six of the seven as it does
+at tt and ff_hot and is recorded out of reach. The divider toggles at every crossed corner, and the
+``bias_start`` bench, which runs only in this sweep, settles every bias line within 46.3 ns. The first
+run of this sweep found four more misses, which were mended at their cause and are in the design
+notes: the LO rise at ss, 85 °C and 1.62 V (65.9 ps), R_on there (864 Ohm), and the buffer overshoot at
+ff, 85 °C (34.5% and 13.1%), which came from the bench's operating point. The sum pole (685 MHz with ff
+transistors at 85 °C and res and cap high, on the schematic) and the reconstruction pole (88.6 and
+171.3 MHz at the two crossed passive corners) missed in the previous release's run. The design notes
+give their cures, and ``signoff/crossed.toml`` now holds both rows at those two corners.
 
 DCLK phase at the crossed passive corners (``make dclk-phase-crossed``)
 ----------------------------------------------------------------------

@@ -3,7 +3,7 @@ Run cost
 
 Every whole-circuit bench simulates the whole modulator with mixer_core as its extracted layout, the
 other analog blocks as schematics and the logic as the kit's standard cells, about 1,000 MOS devices
-in all. A record ends at settling plus exactly 80 ns: the ``ssb`` bench runs to 100 ns and the
+in all (about 300 more since the DAC latches went in). A record ends at settling plus exactly 80 ns: the ``ssb`` bench runs to 100 ns and the
 ``startup`` bench to 160 ns. The ``trim`` bench runs two records: one of 190 ns that measures the
 carrier at zero offset and again with the I codes offset by one LSB, and one of 100 ns that checks the
 trimmed carrier. Each run uses one ngspice thread, KLU and a 20 ps maximum step. Device bypass is on in
@@ -17,9 +17,11 @@ Cost of each bench in the sign-off
 ----------------------------------
 
 Seconds of one run, read from the first and last files that each run writes in its folder inside one
-whole ``make signoff`` on 8 cores, where up to eight runs share the machine. Each run is one ngspice
-process on one core (the ``model`` and ``evm`` runs add an Icarus run of a few seconds, and
-``logic_flow`` runs the OpenROAD flow on two threads), so the figures are close to CPU seconds.
+whole ``make release`` on 8 cores (``signoff run --release`` on the three configurations, the same
+simulations as ``make signoff``), where up to eight runs share the machine and nothing else ran. Each
+run is one ngspice process on one core (the ``model`` and ``evm`` runs add an Icarus run of a few
+seconds, and ``logic_flow`` runs the OpenROAD flow on two threads), so the figures are close to CPU
+seconds.
 
 .. list-table::
    :header-rows: 1
@@ -30,70 +32,74 @@ process on one core (the ``model`` and ``evm`` runs add an Icarus run of a few s
      - Seconds in all
    * - ssb, 8 samples at three corners and the nominal tt run
      - 25
-     - 115
-     - 2,322
+     - 181
+     - 3,708
    * - trim, 2 samples at three corners, two records each
      - 6
-     - 280
-     - 1,560
+     - 404
+     - 2,330
    * - evm, 8 samples at three corners (parameter decks and the model)
      - 24
-     - 39
-     - 789
+     - 63
+     - 1,201
    * - startup, nominal at three corners
      - 3
-     - 191
-     - 549
+     - 338
+     - 904
    * - model, nominal at three corners (parameter decks, the model and a whole-circuit tone)
      - 3
-     - 139
-     - 394
+     - 166
+     - 462
    * - lo_edges (divider, both DACs and bias with the extracted core)
      - 3
-     - 52
-     - 148
+     - 126
+     - 359
    * - buffer (both DACs and bias with the extracted core)
      - 3
-     - 36
-     - 102
-   * - logic_flow (the stock OpenROAD flow on iqmod_logic)
-     - 1
-     - 84
-     - 84
-   * - dac_op, divider, switch_ron, model_params and logic_sim
-     - 11
-     - 26
-     - 124
-   * - Total
+     - 80
+     - 202
+   * - dac_op, divider, switch_ron, model_params, logic_flow and logic_sim
+     - 12
+     - 78
+     - 335
+   * - Total of ``signoff/iqmod.toml``
      - 79
      -
-     - 6,072
+     - 9,500
+   * - ``signoff/crossed.toml``: dac_op, switch_ron and ssb at two corners
+     - 6
+     - 122
+     - 334
 
-The spec check took 808 s of wall time and the fault phase 157 s. The LO-swap fault reruns the
-``startup`` bench at tt, the Q DAC bias-swap fault reruns ``model_params`` at tt, and the logic fault
-rebuilds the gate netlist and reruns ``logic_sim``. The whole ``make signoff``, with ``signoff run
-signoff/mixer_core.toml`` first (DRC in KLayout and Magic, LVS, extraction, the skew bench at three
-corners and the layout fault, 14 s), took 16 minutes 21 seconds of wall time and 6,170 CPU seconds.
-``.ci/run`` on a clean clone, with the netlists, the logic synthesis, the layout, the unit tests and
-both sign-off runs, took 16 minutes 42 seconds to 23 minutes 31 seconds in four runs on 8 cores (the
-spec check took 789 to 1,130 s of them, with identical figures), under the 30-minute aim. On a machine
-with 2 cores the same run would take about four times as long.
+The spec check of ``signoff/iqmod.toml`` took 1,232 s of wall time and its fault phase 261 s. The whole
+``make release``, with ``signoff/mixer_core.toml`` first (DRC in KLayout and Magic, LVS, extraction, the
+skew bench at three corners and the layout fault, about 60 s) and ``signoff/crossed.toml`` last (123 s),
+took 27 minutes 12 seconds of wall time and 10,000 CPU seconds.
 
-The ``startup`` bench stays near the target of 4 CPU minutes a run (191 s at its slowest corner in this
-run, 260 s in an earlier one, when it shared the machine differently). Its 160 ns record is fixed by
-the bench definition and device bypass spoils its settling figures, so it is left as it is.
+Against the previous release the spec check costs 56% more CPU time (9,500 against 6,072 s). The DAC
+cells' latches add 22 latches with their drivers, about 300 devices, to every whole-circuit netlist,
+and their DCLK edges add time points to every record, so the ``ssb``, ``trim``, ``startup`` and ``evm``
+runs are 40 to 70% longer. The LO-swap fault now reruns ``model_params`` at tt, about a minute, in place
+of the ``startup`` bench at tt.
 
-``signoff run signoff/crossed.toml``, which ``make signoff`` now runs third, makes six runs: ``dac_op``
-and ``switch_ron`` at the two crossed passive corners in 1 to 15 s each, and the ``ssb`` bench at each
-corner's DCLK phase in 64 and 150 s. On one core it took 183 s of wall time, on a machine shared with
-other work.
+The ``startup`` bench's slowest run, 338 s at ff_hot, is over the target of 4 CPU minutes for a
+whole-circuit run. Its 160 ns record is fixed by the bench definition and device bypass spoils its
+settling figures, so it is left as it is. The longest single run, a ``trim`` sample at ff_hot (404 s),
+sets the floor of the spec check's wall time.
+
+``.ci/run`` on a clean clone with an empty HOME, on the commit that aimed the LO-swap fault at
+``model_params``, took 20 minutes 31 seconds of wall time and about 8,270 CPU seconds on 8 cores, with the
+netlists, the logic synthesis, the layout, the unit tests and the three sign-off runs. Its spec check of
+``signoff/iqmod.toml`` took 1,012 s and its fault phase 56 s, so the whole ``make test`` stays under the
+30-minute aim. The same spec check took 1,232 s in the ``make release`` run above, so its wall time
+varies by about a fifth from run to run on this machine.
 
 Recorded sweeps
 ---------------
 
 ``make crossed`` runs the six block benches once at each of seven crossed corners, 42 runs in about
 900 CPU seconds (6 minutes at -j 6). ``make mismatch`` runs the ``ssb`` bench with 32 samples at
-ss_cold and at ff_hot, 66 runs in about 8,000 CPU seconds. Neither is part of CI.
+ss_cold and at ff_hot, 66 runs in about 11,000 CPU seconds on the present design. Neither is part of CI.
 
 ``make dclk-phase-crossed`` runs the ``ssb`` bench at five DCLK phases at each of the two crossed passive
 corners, 10 runs of about 2 to 4 CPU minutes. ``make buffer-attempts`` and ``make dac-attempts`` run

@@ -21,32 +21,31 @@ amplifier, so the conversion gain is set by resistor ratios and the LO waveform.
 
 ## Results
 
-The figures below come from `signoff run signoff/iqmod.toml` and `signoff run signoff/mixer_core.toml`,
-two of the three runs that `make test` makes. The supply, wanted-sideband and buffer rows were remeasured
-with `signoff sim` on the same benches and seeds after the buffer's current was cut. mixer_core (the four LO drivers and the switch quad) is simulated as its
-extracted layout in every bench that holds it. The other blocks are simulated as their schematic
-netlists, as the specification has them stay schematic. Rows with samples hold at every corner (tt,
-ss_cold and ff_hot) and in each of 8 fixed-seed mismatch samples at each corner. The worst value is
-given, with where it fell.
+The figures below come from one clean-clone `.ci/run` (`make test`, which runs `signoff run` on
+`signoff/mixer_core.toml`, `signoff/iqmod.toml` and `signoff/crossed.toml`). mixer_core (the four LO
+drivers and the switch quad) is simulated as its extracted layout in every bench that holds it. The
+other blocks are simulated as their schematic netlists, as the specification has them stay schematic.
+Rows with samples hold at every corner (tt, ss_cold and ff_hot) and in each of 8 fixed-seed mismatch
+samples at each corner. The worst value is given, with where it fell.
 
 | Row | Limit | Worst value | Where | Status |
 |---|---|---|---|---|
-| Wanted sideband from power-up, tt (function_tt) | at least 120 mV | 225.9 mV | tt | met, extracted core |
-| Wanted sideband from power-up (function) | at least 120 mV | 192.2 mV | ff_hot | met, extracted core |
-| Image rejection before trim | at least 30 dB | 37.6 dB | ss_cold, sample 7 | met, extracted core |
-| Carrier leakage before trim | at most -30 dBc | -40.4 dBc | ss_cold, sample 4 | met, extracted core |
-| Single-sideband output, 0.5 pF per side | at least 120 mV | 180.4 mV | ff_hot, sample 6 | met, extracted core |
-| Supply current, tt, 1.8 V, 27 °C | at most 4.0 mA | 3.33 mA | tt | met, extracted core |
-| Output buffer step overshoot | at most 10% | 0.85% | ff_hot | met, extracted core |
-| EVM, 10 Msymbol/s π/4-QPSK, roll-off 0.5 | at most 6% | 1.77% | ss_cold, sample 6 | met, model with each sample's parameters |
-| Wanted sideband, model against transistors | within 0.5 dB | 0.16 dB | ff_hot | met, model and extracted core |
+| Wanted sideband from power-up, tt (function_tt) | at least 120 mV | 251.3 mV | tt | met, extracted core |
+| Wanted sideband from power-up (function) | at least 120 mV | 204.9 mV | ff_hot | met, extracted core |
+| Image rejection before trim | at least 30 dB | 41.7 dB | ss_cold, sample 5 | met, extracted core |
+| Carrier leakage before trim | at most -30 dBc | -46.4 dBc | ss_cold, sample 1 | met, extracted core |
+| Single-sideband output, 0.5 pF per side | at least 120 mV | 197.2 mV | ff_hot, sample 5 | met, extracted core |
+| Supply current, tt, 1.8 V, 27 °C | at most 4.0 mA | 3.37 mA | tt | met, extracted core |
+| Output buffer step overshoot | at most 10% | 2.7% | tt | met, extracted core |
+| EVM, 10 Msymbol/s π/4-QPSK, roll-off 0.5 | at most 6% | 1.20% | ss_cold, sample 1 | met, model with each sample's parameters |
+| Wanted sideband, model against transistors | within 0.5 dB | 0.15 dB | ff_hot | met, model and extracted core |
 | Logic bench failures, unknown outputs after reset | 0 | 0, 0 | RTL and gate netlist | met |
 | Logic setup and hold slack, slow and fast corners, 5% derate | at least 0 ns | 1.757 ns, 0.411 ns | slow, fast | met, OpenROAD flow |
 | Logic routing violations | 0 | 0 | routed layout | met, OpenROAD flow |
-| Carrier leakage after trim (stretch) | at most -40 dBc | -52.2 dBc | ss_cold, sample 1 | met, extracted core |
+| Carrier leakage after trim (stretch) | at most -40 dBc | -58.1 dBc | ss_cold, sample 1 | met, extracted core |
 
 The configuration also holds margin goals on the locked rows, worst of every corner and sample: image
-rejection at least 36 dB, carrier leakage at most -36 dBc, wanted sideband at least 160 mV and supply
+rejection at least 36 dB, carrier leakage at most -45 dBc, wanted sideband at least 160 mV and supply
 current at most 3.6 mA. All four are met in the same run.
 
 The real-number model, `model/iqmod_model.sv`, takes its parameters from block runs at each corner
@@ -56,63 +55,70 @@ model's parameters at tt against the image budget's systematic lines: gain 0.02%
 0.03° (limit ±0.8°). The [datasheet](doc/datasheet.rst) gives the output spectrum with its spurs, the
 model's parameters at each corner and the behaviour at reset.
 
-The drawn core has a configuration of its own, `signoff/mixer_core.toml`, which ends `SIGNOFF PASS`:
-zero DRC errors in the kit's KLayout deck and Magic's full rules, an LVS match, and an I/Q timing skew
-of 0.0005 ps at most (limit 2 ps) on the extracted core at the three corners, without mismatch. The
-layout is 3,944 µm² and is drawn by `layout/mixer_core.tcl`.
+The drawn core has a configuration of its own, `signoff/mixer_core.toml`, which includes the locked
+corners and ends `SIGNOFF PASS`: zero DRC errors in the kit's KLayout deck and Magic's full rules, an LVS
+match, and an I/Q timing skew of 0.0005 ps at most (limit 2 ps) on the extracted core at the three
+corners, without mismatch. The layout is 2,790 µm² and is drawn by `layout/mixer_core.tcl`.
 
 ![mixer_core layout](doc/mixer_core_layout.png)
 
 The picture is drawn by `scripts/layout_png.py` from the GDS that `layout/mixer_core.tcl` writes. I is on
 the left and Q on the right, the LO drivers along the top, the commutators below them, then the
-interdigitated sum resistors with a dummy at each end and the sum MIM units at the bottom.
+interdigitated sum resistors with a dummy at each end and one sum MIM unit a side at the bottom.
 
 The configuration adds rows for the block targets that these rows rest on. They run at the three
-corners without mismatch, on the extracted core where the bench holds it.
+corners without mismatch, on the extracted core where the bench holds it, unless a row says otherwise.
 
 | Block row | Limit | Worst value | Where | Status |
 |---|---|---|---|---|
-| DAC reconstruction pole | 100 to 165 MHz | 101.8 to 154.8 MHz | ss_cold, ff_hot | met |
+| DAC reconstruction pole | 100 to 165 MHz | 105.7 to 159.4 MHz | ss_cold, ff_hot | met |
 | DAC source and cascode saturation margin | at least 0 mV | 140 mV, 133 mV | ss_cold | met |
-| Loaded full-scale DAC swing, tt | 400 to 440 mV | 416 mV | tt | met |
-| Bias lines within 1 mV after VDD reaches 1.62 V | at most 50 ns | 47.6 ns (VBPC) | ff_hot | met |
+| Loaded full-scale DAC swing, tt | 400 to 440 mV | 429 mV | tt | met |
+| DAC dynamic offset, I and Q, 8 samples a corner | within ±0.25 mV | -0.18 mV, -0.23 mV | ff_hot sample 3, ss_cold sample 3 | met |
+| Carrier with the tone less the model's static carrier | within ±3 dB | 2.1 dB | tt | met |
+| Bias lines within 1 mV after VDD reaches 1.62 V | at most 50 ns | 47.7 ns (VBPC) | ff_hot | met |
 | Divider toggles on a 1.2 GHz clock | toggles | toggles | every corner | met |
-| LO edges at the TG gates, 10 to 90% | at most 60 ps | 51.5 ps | ss_cold | met |
-| Conduction overlap of a commutator pair | at most 0 ps | 0 ps (gap 47 ps or more) | ff_hot | met |
-| Commutator on-resistance at the top of the loaded swing | at most 800 Ohm | 713 Ohm | ss_cold | met |
-| Sum-node pole with the buffer as load | 0.72 to 1.35 GHz | 849 to 869 MHz | ss_cold, ff_hot | met |
-| Output buffer gain at 412.5 MHz | at least 0.9 | 0.809 | ff_hot | out of reach, three recorded attempts |
-| Mid-swing duty cycle of the bench's CLK | 50 ± 0.05% | 50.001% | tt | met |
+| LO edges at the TG gates, 10 to 90% | at most 60 ps | 51.7 ps | ss_cold | met |
+| Conduction overlap of a commutator pair | at most 0 ps | 0 ps | every corner | met |
+| Commutator on-resistance at the top of the loaded swing | at most 800 Ohm | 671 Ohm | ss_cold | met |
+| Sum-node pole with the buffer as load | 0.72 to 1.35 GHz | 957 to 1045 MHz | ff_hot, ss_cold | met |
+| Output buffer gain at 412.5 MHz | at least 0.9 | 0.809 | ff_hot | out of reach, three recorded designs |
+| Mid-swing duty cycle of the bench's CLK | 50 ± 0.05% | 50.002% | tt | met |
 
 The `ssb` bench also prints, from the same run, the I/Q swing and phase errors at the DAC nodes and the
 LO phase error at the TG gates, as printed stretch rows with their budget lines of 1.5% and 1.5°. The
-worst values are 1.19%, 0.20° and 1.33°, all at ss_cold.
-
-Every row of the specification is built and met. The pending list, `signoff/pending`, holds the
-buffer gain, which misses its block target while the whole-circuit rows hold, and carries `out_of_reach`
-with three recorded designs (best 0.857 at ff_hot, from a buffer that draws 0.56 mA more). It also holds
-the block targets that two crossed corners miss (see Recorded runs), which `signoff/crossed.toml` judges.
-`signoff run signoff/iqmod.toml` ends with `SIGNOFF OPEN` for these reasons alone, and
-`signoff run signoff/mixer_core.toml` with `SIGNOFF PASS`.
+worst values are 0.65%, -0.15° and 1.10°, all at ss_cold.
 
 The third configuration, `signoff/crossed.toml`, holds the two corners where the passives move against
 the transistors (ff at 1.98 V and 85 °C with res and cap high, ss at 1.62 V and -40 °C with res and cap
-low), without mismatch. Each corner sets DCLK to the phase that gave its worst image rejection in
-`make dclk-phase-crossed`. It takes about 3 minutes on one core and ends with `SIGNOFF OPEN`.
+low), without mismatch, and ends `SIGNOFF PASS`. Each corner sets DCLK to the phase that gave its worst
+image rejection in `make dclk-phase-crossed`.
 
 | Row | Limit | ff, res and cap high | ss, res and cap low | Status |
 |---|---|---|---|---|
-| Image rejection at the worst DCLK phase | at least 36 dB | 52.1 dB | 49.8 dB | met, extracted core |
-| Sum-node pole with the buffer as load | 0.72 to 1.35 GHz | 671 MHz | 1102 MHz | pending, schematic of switch_quad |
-| DAC reconstruction pole | 100 to 165 MHz | 88.6 MHz | 171.3 MHz | pending |
+| Image rejection at the worst DCLK phase | at least 36 dB | 51.3 dB | 50.2 dB | met, extracted core |
+| Sum-node pole with the buffer as load | 0.72 to 1.35 GHz | 804 MHz | 1267 MHz | met, extracted core |
+| DAC reconstruction pole | 100 to 165 MHz | 104.1 MHz | 151.7 MHz | met, schematic |
 
-A junction in place of part of each reconstruction MIM meets the pole window at all five corners
-(see Recorded runs), and waits for the iq_dac schematic of another branch. Four planted faults are caught: the Q LO
-phases swapped at the core (function_tt), VBP and VBPC swapped at the Q DAC (model_iq_gain_balance), a
-via left out of the core's layout (LVS) and an off-by-one thermometer decode (logic_bench). The documents in `doc/` give the Design review, the Design notes and
-the Run cost of each bench, and `doc/records/` keeps what the recorded sweeps printed (`make duty`,
-`make dclk-phase`, `make dclk-phase-crossed`, `make crossed`, `make mismatch`, `make buffer-attempts`,
-`make dac-attempts` and `make supply-split`).
+Every row of the specification is built and met. `make release` (`signoff run --release` on the three
+configurations), run once on the commit before the LO-swap fault was aimed at its present row, ended
+`SIGNOFF PASS` on `signoff/mixer_core.toml` and `signoff/crossed.toml`. On `signoff/iqmod.toml` it ended
+`SIGNOFF OPEN` with exit status 0, because the buffer's own gain target stays unmet and carries `out_of_reach` with
+three recorded designs (best 0.857 at ff_hot, from a buffer that draws 0.56 mA more) while the
+whole-circuit sideband rows hold. signoff gives OPEN rather than PASS for a row out of reach, and fails
+a release on any open row without it. That row is the only one on the pending list, `signoff/pending`.
+Four planted faults are caught: the Q LO phases swapped at the core (model_iq_phase_balance), VBP and
+VBPC swapped at the Q DAC (model_iq_gain_balance), a via left out of the core's layout (LVS) and an
+off-by-one thermometer decode (logic_bench). The documents in `doc/` give the Design review, the Design
+notes and the Run cost of each bench, and `doc/records/` keeps what the recorded sweeps and design
+attempts printed (`make duty`, `make dclk-phase`, `make dclk-phase-crossed`, `make crossed`, `make
+mismatch`, `make buffer-attempts`, `make dac-attempts` and `make supply-split`).
+
+The recorded 32-sample runs (`make mismatch`) hold every specification row and 36 dB of image rejection
+in all 64 samples, with the LO phase error's σ at 0.36° at ss_cold. Outside the sign-off's own 8
+samples they miss two margins: sample 32 reads -44.1 dBc of carrier against the -45 dBc goal at both
+corners, and the dynamic offset lies outside ±0.25 mV in 5 of 64 values at ss_cold (-0.32 mV at worst).
+The design notes give the cause of the second.
 
 ## Getting started
 
@@ -131,6 +137,8 @@ make test   # unit tests, then signoff run on each configuration in signoff/, wi
 
 `.ci/run` installs the Python packages and calls `make test`. `make plots` remakes the datasheet's
 plots from the runs of the last `make signoff`, and `make flow` runs the logic's OpenROAD flow alone.
+`make release` runs `signoff run --release` on each configuration, which fails on any open row that
+does not carry `out_of_reach`.
 
 ## Ports
 
@@ -138,7 +146,7 @@ plots from the runs of the last `make signoff`, and `make flow` runs the logic's
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
 | CLK, CLKB | input | complementary 800 MHz CMOS clock, 50 ± 0.25% duty cycle at the crossing |
-| DCLK | input | 100 MHz DAC clock, codes are taken on its rising edge |
+| DCLK | input | 100 MHz DAC clock, codes are taken on its rising edge and the DAC outputs change on its falling edge |
 | RST_N | input | resets the switch registers to mid-scale (64) |
 | I0 to I6, Q0 to Q6 | input | offset-binary codes, c(t) = (2·code - 127)/127 of full scale |
 | IREF | input | 20 µA into the pin |
