@@ -211,6 +211,11 @@ def duty_cycle(time, value, level, start, stop):
     return float(np.mean(high) / period)
 
 
+def level(args):
+    """Crossing level of a clock: --level, or half of $SIGNOFF_VDD."""
+    return args.level if args.level is not None else float(os.environ["SIGNOFF_VDD"]) / 2
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("kind", choices=["ssb", "balance", "offset", "settle", "duty"])
@@ -244,9 +249,8 @@ def main(argv=None):
             for name, number in figures.items():
                 print(f"{args.prefix}{name} = {number:.4f}")
         elif args.kind == "offset":
-            # The cells update on one edge of the DAC clock, taken at half the supply
-            level = args.level if args.level is not None else float(os.environ["SIGNOFF_VDD"]) / 2
-            updates = crossings(time, column(waves, f"v({args.clock})"), level, args.edge == "rise")
+            # The cells update on one edge of the DAC clock
+            updates = crossings(time, column(waves, f"v({args.clock})"), level(args), args.edge == "rise")
             for path, (positive, negative) in (("i", DAC_NODES[:2]), ("q", DAC_NODES[2:])):
                 offset = dynamic_offset(time, difference(waves, positive, negative), updates, args.start, args.stop)
                 print(f"{args.prefix}dyn_offset_{path}_mv = {1e3 * offset:.4f}")
@@ -260,9 +264,8 @@ def main(argv=None):
                 settle = settling_time(grid, line, args.tolerance, reference)
                 print(f"settle_{node.split('.')[-1]}_ns = {1e9 * settle:.3f}")
         else:
-            level = args.level if args.level is not None else float(os.environ["SIGNOFF_VDD"]) / 2
             for node in args.nodes:
-                duty = duty_cycle(time, column(waves, f"v({node})"), level, args.start, args.stop)
+                duty = duty_cycle(time, column(waves, f"v({node})"), level(args), args.start, args.stop)
                 print(f"duty_{node.split('.')[-1]}_pct = {100 * duty:.3f}")
     except MeasureError as error:
         print(f"measure error: {error}", file=sys.stderr)

@@ -413,3 +413,26 @@ def test_command_line_prints_dynamic_offset(tmp_path, capsys, monkeypatch):
     assert float(printed["dyn_offset_i_mv"]) == pytest.approx(0.15, rel=0.03)
     assert float(printed["dyn_offset_q_mv"]) == pytest.approx(-0.075, rel=0.03)
     assert spectrum.main(["offset", str(path), "--start", "20e-9", "--stop", "100e-9", "--clock", "clk"]) == 1
+
+
+def test_command_line_dynamic_offset_takes_the_falling_edge(tmp_path, capsys, monkeypatch):
+    time = np.linspace(0, 110e-9, 44001)
+
+    # The cells update 5 ns after each DCLK rising edge, and each glitch decays over 1.2 ns
+    staircase = staircase_with_glitches(time, 2e-12, 2e-12, delay=5.3125e-9, settle_tau=1.2e-9)
+    dclk = np.where(((time - 0.3125e-9) % 10e-9) < 5e-9, 1.8, 0.0)
+    names = ["time"] + [f"v({node})" for node in spectrum.DAC_NODES] + ["v(dclk)"]
+    columns = [time, 0.2 + staircase / 2, 0.2 - staircase / 2, 0.2 + staircase / 2, 0.2 - staircase / 2, dclk]
+    path = tmp_path / "ssb.dat"
+    np.savetxt(path, np.column_stack(columns), header=" ".join(names), comments="")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    window = ["--start", "20e-9", "--stop", "100e-9"]
+
+    assert spectrum.main(["offset", str(path), "--edge", "fall"] + window) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
+    assert float(printed["dyn_offset_i_mv"]) == pytest.approx(0.15, rel=0.05)
+
+    # The rising edge puts each settled level 1 to 5 ns after an update, inside the glitch's tail
+    assert spectrum.main(["offset", str(path), "--edge", "rise"] + window) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
+    assert abs(float(printed["dyn_offset_i_mv"])) < 0.05
