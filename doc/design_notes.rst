@@ -352,6 +352,12 @@ Bench stand-ins at the old operating point
    R_on benches now drive their neighbours from the real DAC pair and bias, and dac_op sets its sum
    stand-in to I_FS·R_L/2 from its own open-circuit run.
 
+Carrier goal that no run could read
+   The carrier with the tone was first bounded by a goal on the model bench's own figure. signoff's
+   goals read only the worst value of a row, so the goal could not run and failed the configuration. The
+   figure now has a row of its own, carrier_excess, two-sided at ±3 dB, because the carrier with the
+   tone reads 0.4 dB under the model's at ff_hot.
+
 Model and logic
 ---------------
 
