@@ -90,9 +90,12 @@ sets the floor of the spec check's wall time.
 ``.ci/run`` on a clean clone with an empty HOME, on the commit that aimed the LO-swap fault at
 ``model_params``, took 20 minutes 31 seconds of wall time and about 8,270 CPU seconds on 8 cores, with the
 netlists, the logic synthesis, the layout, the unit tests and the three sign-off runs. Its spec check of
-``signoff/iqmod.toml`` took 1,012 s and its fault phase 56 s, so the whole ``make test`` stays under the
-30-minute aim. The same spec check took 1,232 s in the ``make release`` run above, so its wall time
-varies by about a fifth from run to run on this machine.
+``signoff/iqmod.toml`` took 1,012 s and its fault phase 56 s. A second clean-clone run, on the commit
+that added the design note on the carrier goal (no simulated file changed), took 28 minutes 36 seconds
+and about 11,150 CPU seconds, with a spec check of 1,402 s and a fault phase of 82 s. The same spec check
+took 1,232 s in the ``make release`` run above. The CPU time of the same simulations thus varies by
+about a third from run to run on this machine, and the whole ``make test`` stays under the 30-minute
+aim in both runs, by 1.4 minutes in the slower.
 
 Recorded sweeps
 ---------------
