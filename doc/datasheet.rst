@@ -281,7 +281,7 @@ iqmod_logic, and gives OUTP and OUTN as real ports. Its parameters follow the ga
 holds V_LSB·(code - 63.5) + V_OS and passes its reconstruction pole, each commutator multiplies by a ±1
 square wave with a complex gain of its own, the sum halves the two paths and adds a carrier phasor, and
 the result passes the sum-node pole and the follower gain. ``model/README.md`` lists the ports and
-parameters, and ``benches/model_run.py`` runs it from Python.
+parameters, and ``model/model_run.py`` runs it from Python.
 
 The parameters come from block runs at the same corner: the open-circuit DAC steps and offsets from
 R_L and the cell currents at the operating point, the complex path gains and the carrier phasor from

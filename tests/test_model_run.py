@@ -8,6 +8,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "model"))
 import codes  # noqa: E402
 import model_run  # noqa: E402
 from model_run import ModelError  # noqa: E402

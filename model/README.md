@@ -45,7 +45,7 @@ u = ½·[v_I·(K_I_RE·lo_i + K_I_IM·lo_q) + v_Q·(K_Q_RE·lo_q − K_Q_IM·lo_
 
 ## Running the model
 
-benches/model_run.py compiles the model with rtl/iqmod_logic.sv and tb/iqmod_model_tb.sv in Icarus
+model/model_run.py compiles the model with rtl/iqmod_logic.sv and tb/iqmod_model_tb.sv in Icarus
 and plays a list of (I, Q) codes, one per 10 ns DCLK period. CLK starts with a rising edge at t = 0,
 DCLK rises 312.5 ps after a CLK rising edge, the codes change on falling DCLK edges, and reset is
 released before the first code is taken. You call it from Python:
@@ -57,7 +57,7 @@ time_s, differential = model_run.run_model({"K_I_RE": 0.80}, codes, workdir)
 It returns OUTP − OUTN at every step, stamped with the instant of the update that made it. Missing
 parameters keep their defaults. An unknown parameter, a code outside 0 to 127, a failed compile or
 simulation, and a record that is short, garbled or unknown all raise ModelError. From the shell,
-`python3 benches/model_run.py WORKDIR --set K_I_RE=0.80` plays the full-scale tone and prints its
+`python3 model/model_run.py WORKDIR --set K_I_RE=0.80` plays the full-scale tone and prints its
 sidebands. A 25.6 µs record (163,840 steps) takes about 3 s.
 
 tb/run_logic_sim.sh runs the logic bench, which drives the model from iqmod_logic (RTL and gate
