@@ -6,6 +6,7 @@ import math
 SAMPLES = 8
 PERIOD_NS = 10.0
 EDGE_NS = 0.05
+TRIM_BITS = 6
 
 
 def tone_codes(offset_i=0.0, offset_q=0.0):
@@ -19,19 +20,17 @@ def tone_codes(offset_i=0.0, offset_q=0.0):
     return codes
 
 
-def bit_source(name, node, bits, stop_ns, later_bits=None, step_sample=None):
-    """PWL of one pin: sample n is set up at the falling DCLK edge before rising edge n.
-
-    From sample step_sample on, the pin follows later_bits in place of bits.
-    """
-    points = []
+def pin_points(patterns, stop_ns):
+    """Breakpoints (ns, level) of one pin: sample n is set up at the falling DCLK edge before rising
+    edge n, and patterns holds (first sample, bits) pairs in order, each bits list repeating."""
+    first_bits = patterns[0][1]
+    points = [(0.0, first_bits[-1])]
+    level = first_bits[-1]
     time = -PERIOD_NS / 2
-    level = bits[-1]
-    points.append((0.0, level))
     n = 0
     while time + PERIOD_NS < stop_ns:
-        pattern = later_bits if step_sample is not None and n >= step_sample else bits
-        new = pattern[n % len(pattern)]
+        bits = [bits for first, bits in patterns if first <= n][-1]
+        new = bits[n % len(bits)]
         if new != level and time > 0:
             points.append((time, level))
             points.append((time + EDGE_NS, new))
@@ -40,8 +39,52 @@ def bit_source(name, node, bits, stop_ns, later_bits=None, step_sample=None):
         level = new
         time += PERIOD_NS
         n += 1
-    text = " ".join(f"{t:.3f}n {{{v}*vdd}}" for t, v in points)
+    return points
+
+
+def bit_source(name, node, bits, stop_ns, later_bits=None, step_sample=None):
+    """PWL of one pin through 50 Ohm; from sample step_sample on, the pin follows later_bits."""
+    patterns = [(0, bits)] + ([(step_sample, later_bits)] if step_sample is not None else [])
+    text = " ".join(f"{t:.3f}n {{{v}*vdd}}" for t, v in pin_points(patterns, stop_ns))
     return f"{name} {node}_src 0 pwl({text}) td={{dclk_delay}}\nr{name} {node}_src {node} 50\n"
+
+
+def segment_pins(segments, stop_ns):
+    """Breakpoints of every code and trim pin for a run in segments.
+
+    Each segment is (first sample, tone offset I, tone offset Q, trim I, trim Q): the tone shifted
+    before rounding, and the two's complement trim codes held from that sample on.
+    """
+    pins = {}
+    tones = [(first, tone_codes(offset_i, offset_q)) for first, offset_i, offset_q, _, _ in segments]
+    for bit in range(7):
+        for path, name in ((0, "i"), (1, "q")):
+            patterns = [(first, [(code[path] >> bit) & 1 for code in tone]) for first, tone in tones]
+            pins[f"v{name}{bit}"] = (f"{name.upper()}{bit}", pin_points(patterns, stop_ns))
+    for bit in range(TRIM_BITS):
+        for index, name in ((3, "ti"), (4, "tq")):
+            patterns = [(segment[0], [(segment[index] >> bit) & 1]) for segment in segments]
+            pins[f"v{name}{bit}"] = (f"{name.upper()}{bit}", pin_points(patterns, stop_ns))
+    return pins
+
+
+def segment_sources(segments, stop_ns, vdd, delay_ns):
+    """Deck lines of segment_pins through 50 Ohm, levels in volts and the DCLK delay in the times, so
+    that a later record can alter them."""
+    lines = []
+    for name, (node, points) in segment_pins(segments, stop_ns).items():
+        text = " ".join(f"{t + delay_ns:.4f}n {v * vdd:g}" for t, v in points)
+        lines.append(f"{name} {node}_src 0 pwl({text})\nr{name} {node}_src {node} 50\n")
+    return "".join(lines)
+
+
+def segment_alters(segments, stop_ns, vdd, delay_ns):
+    """ngspice control lines that give the sources of segment_sources a new run in segments."""
+    lines = []
+    for name, (_, points) in segment_pins(segments, stop_ns).items():
+        text = " ".join(f"{t + delay_ns:.4f}n {v * vdd:g}" for t, v in points)
+        lines.append(f"alter @{name}[pwl] = [ {text} ]\n")
+    return "".join(lines)
 
 
 def code_list(codes):

@@ -135,16 +135,14 @@ def balance_figures(time, dac_i, dac_q, lo_i, lo_q, start, stop,
     }
 
 
-def dynamic_offset(time, value, updates, start, stop, settled=4e-9):
-    """Mean over [start, stop) less the mean of the settled levels, the last `settled` seconds before
-    each update in (start, stop]."""
+def settled_levels(time, value, updates, start, stop, settled=4e-9):
+    """Mean of value over the last `settled` seconds before each update in (start, stop]."""
     updates = np.asarray(updates, dtype=float)
     updates = updates[(updates > start) & (updates <= stop)]
     if updates.size == 0:
         raise MeasureError("no code update in the window")
     if updates[0] - settled < time[0]:
         raise MeasureError("first settled level starts before the record")
-    grid, samples = resample(time, value, start, stop)
     levels = []
     for update in updates:
         window = (time >= update - settled) & (time < update)
@@ -153,6 +151,14 @@ def dynamic_offset(time, value, updates, start, stop, settled=4e-9):
         span = np.concatenate([[update - settled], time[window], [update]])
         level = np.interp(span, time, value)
         levels.append(np.sum((level[1:] + level[:-1]) / 2 * np.diff(span)) / settled)
+    return np.array(levels)
+
+
+def dynamic_offset(time, value, updates, start, stop, settled=4e-9):
+    """Mean over [start, stop) less the mean of the settled levels, the last `settled` seconds before
+    each update in (start, stop]."""
+    levels = settled_levels(time, value, updates, start, stop, settled)
+    grid, samples = resample(time, value, start, stop)
     return float(np.mean(samples) - np.mean(levels))
 
 

@@ -27,11 +27,15 @@ rdclk dclk_src DCLK 50
 * Reset released 10 ns after the ramp
 vrst RST_N 0 pwl(0 0 15n 0 15.05n {vdd})
 
+* No calibration, wanted sideband above the carrier
+vcal CAL 0 0
+vsb SB 0 0
+
 * Reference current with its source resistance
 iref 0 IREF 20u
 rref IREF 0 1meg
 
-xdut vdd 0 CLK CLKB DCLK RST_N I0 I1 I2 I3 I4 I5 I6 Q0 Q1 Q2 Q3 Q4 Q5 Q6 IREF OUTP OUTN iqmod
+xdut vdd 0 CLK CLKB DCLK RST_N I0 I1 I2 I3 I4 I5 I6 Q0 Q1 Q2 Q3 Q4 Q5 Q6 IREF OUTP OUTN CAL SB CAL_DONE iqmod
 
 * PA-driver input
 cloadp OUTP 0 0.5p

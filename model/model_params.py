@@ -9,6 +9,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
+import codes  # noqa: E402
 import spectrum  # noqa: E402
 
 LO_HZ = spectrum.CARRIER_HZ
@@ -34,6 +35,20 @@ DACS = ("xdaci", "xdacq")
 LOADS = ("xrlp", "xrln")
 CELLS = ("u1", "u2", "u3", "u4", "u5", "u6", "u7", "b0", "b1", "b2", "b3")
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+TRIM_BITS = 6
+SENSE_LINES = ("sense_en", "chop", "az", "strobe")
+
+# Tone record for the dynamic offsets: the lines change 0.7 ns after DCLK rises, while the latches
+# hold, and the cells update as DCLK falls; the window is one tone period from the first update
+TONE_PERIOD = 10e-9
+TONE_DCLK_DELAY = 0.3125e-9
+TONE_LINE_DELAY = 1.0e-9
+TONE_EDGE = 50e-12
+TONE_STOP = 85.5e-9
+TONE_WINDOW = (5.0e-9, 85.0e-9)
+
+# Trim codes of the operating point that gives the trim steps, against mid-scale at zero trim
+TRIM_CODES = (16, 16)
 
 
 class ParameterError(Exception):
@@ -55,6 +70,13 @@ def line_bits(code):
     return bits[7:] + bits[:7]
 
 
+def trim_lines(path, code):
+    """alterparam lines that set one path's trim lines to a two's complement code."""
+    if not -2 ** (TRIM_BITS - 1) <= code < 2 ** (TRIM_BITS - 1):
+        raise ParameterError(f"trim code {code} out of range")
+    return [f"alterparam t{path}{bit}={(code >> bit) & 1}" for bit in range(TRIM_BITS)]
+
+
 def code_lines(path, code):
     return [f"alterparam s{path}{k}={bit}" for k, bit in enumerate(line_bits(code))]
 
@@ -74,13 +96,23 @@ def circuit_text():
     for path in "iq":
         for k, bit in enumerate(line_bits(64)):
             lines.append(f".param s{path}{k}={bit}")
-            lines.append(f"vs{path}{k} sw{path}{k}_src 0 {{s{path}{k}*vdd}}")
+            lines.append(f"vs{path}{k} sw{path}{k}_src 0 pwl(0 {{s{path}{k}*vdd}} 1 {{s{path}{k}*vdd}})")
             lines.append(f"rs{path}{k} sw{path}{k}_src sw{path}{k} 50")
+    lines += ["", "* Trim lines through 50 Ohm, two's complement codes held by parameters"]
+    for path in "iq":
+        for bit in range(TRIM_BITS):
+            lines.append(f".param t{path}{bit}=0")
+            lines.append(f"vt{path}{bit} t{path}{bit}_src 0 {{t{path}{bit}*vdd}}")
+            lines.append(f"rt{path}{bit} t{path}{bit}_src t{path}{bit} 50")
+    lines += ["", "* Detector lines held low"] + [f"v{pin} {pin} 0 0" for pin in SENSE_LINES]
     switch_i = " ".join(f"swi{k}" for k in range(11))
     switch_q = " ".join(f"swq{k}" for k in range(11))
+    trims = " ".join(f"t{path}{bit}" for path in "iq" for bit in range(TRIM_BITS))
     lines += ["", "* The analog part of iqmod and the PA-driver input",
-              "* DCLK tied low: the DAC latches stay transparent and pass the held lines",
-              f"xdut {switch_i} {switch_q} clk clkb 0 iref outp outn vdd 0 iqmod_analog",
+              "* DCLK low: the DAC latches stay transparent and pass the held lines, until the tone record",
+              "vdclk dclk_src 0 pwl(0 0 1 0)", "rdclk dclk_src dclk 50",
+              f"xdut {switch_i} {switch_q} {trims} {' '.join(SENSE_LINES)} dec_i dec_q clk clkb dclk iref outp outn vdd 0 "
+              "iqmod_analog",
               "cloadp outp 0 0.5p", "cloadn outn 0 0.5p", "",
               "* Divider state at t=0",
               ".ic v(xdut.xdiv.master)={vdd} v(xdut.xdiv.master_b)=0 v(xdut.xdiv.slave)=0 v(xdut.xdiv.slave_b)={vdd}"]
@@ -136,7 +168,91 @@ def bandwidth_text():
     return "\n".join(lines) + "\n"
 
 
-def control_text():
+def dac_lines(name):
+    """Echo the differential voltage of each DAC pair at the operating point."""
+    lines = []
+    for path, positive, negative in (("i", "dac_ip", "dac_in"), ("q", "dac_qp", "dac_qn")):
+        lines += [f"let dac = v(xdut.{positive}) - v(xdut.{negative})", f'echo "dac {name} {path} = $&dac"']
+    return lines
+
+
+def tone_lines(vdd):
+    """alter lines that play the full-scale tone once through the DAC latches, as the logic would."""
+    tone = codes.tone_codes()
+    lines = []
+    for path, index in (("i", 0), ("q", 1)):
+        for k in range(11):
+            levels = [line_bits(code[index])[k] for code in tone] + [line_bits(tone[0][index])[k]]
+            points = [(0.0, levels[0])]
+            for n in range(1, len(levels)):
+                if levels[n] != levels[n - 1]:
+                    edge = (n - 1) * TONE_PERIOD + TONE_LINE_DELAY
+                    points += [(edge, levels[n - 1]), (edge + TONE_EDGE, levels[n])]
+            points.append((TONE_STOP, levels[-1]))
+            text = " ".join(f"{1e9 * t:.4f}n {level * vdd:g}" for t, level in points)
+            lines.append(f"alter @vs{path}{k}[pwl] = [ {text} ]")
+    points = []
+    for n in range(len(tone)):
+        rise = n * TONE_PERIOD + TONE_DCLK_DELAY
+        points += [(rise, 0), (rise + TONE_EDGE, 1), (rise + TONE_PERIOD / 2, 1), (rise + TONE_PERIOD / 2 + TONE_EDGE, 0)]
+    text = " ".join(f"{1e9 * t:.4f}n {level * vdd:g}" for t, level in [(0.0, 0)] + points + [(TONE_STOP, 0)])
+    lines.append(f"alter @vdclk[pwl] = [ {text} ]")
+    return lines
+
+
+def units_switched(code_list):
+    """Current units that one path's lines switch over one repeat of a code list, 16 for a unary line."""
+    weights = [16] * 7 + [1, 2, 4, 8]
+    total = 0
+    for previous, code in zip(code_list[-1:] + code_list[:-1], code_list):
+        old, new = switch_bits(previous), switch_bits(code)
+        total += sum(weight for weight, a, b in zip(weights, old, new) if a != b)
+    return total
+
+
+def tone_path(time, value, updates, window):
+    """Loaded LSB, settled offset and dynamic offset of one DAC pair over one tone period.
+
+    The level before each update holds the code that the previous update set, the window's first
+    level the tone's first code.
+    """
+    tone = np.array(codes.tone_codes(), dtype=float) - 63.5
+    levels = spectrum.settled_levels(time, value, updates, *window)
+    if len(levels) != len(tone):
+        raise ParameterError(f"{len(levels)} settled levels in a tone period of {len(tone)} codes")
+    return levels, spectrum.dynamic_offset(time, value, updates, *window)
+
+
+def tone_fit(levels, held):
+    """Loaded LSB and offset of settled levels against the codes less 63.5 that they hold."""
+    held = np.asarray(held, dtype=float)
+    levels = np.asarray(levels, dtype=float)
+    lsb, offset = np.polyfit(held, levels, 1)
+    if not lsb > 0:
+        raise ParameterError("the settled levels do not rise with the code")
+    if np.max(np.abs(levels - lsb * held - offset)) > 0.5 * lsb:
+        raise ParameterError("the settled levels are not the codes they should hold")
+    return float(lsb), float(offset)
+
+
+def dynamic_parameters(waves, vdd, lsb_i, lsb_q):
+    """DYN of each path from the tone record: its dynamic offset, scaled to open circuit by the loaded
+    LSB of the same record, times the tone period over the units that the period switches."""
+    time = spectrum.column(waves, next(iter(waves)))
+    updates = spectrum.crossings(time, spectrum.column(waves, "v(dclk)"), vdd / 2, rising=False)
+    tone = codes.tone_codes()
+    window = TONE_WINDOW[1] - TONE_WINDOW[0]
+    params = {}
+    for path, lsb, index, positive, negative in (("i", lsb_i, 0, "dac_ip", "dac_in"), ("q", lsb_q, 1, "dac_qp", "dac_qn")):
+        value = spectrum.difference(waves, f"xdut.{positive}", f"xdut.{negative}")
+        levels, dynamic = tone_path(time, value, updates, TONE_WINDOW)
+        loaded, _ = tone_fit(levels, [code[index] - 63.5 for code in tone])
+        units = units_switched([code[index] for code in tone])
+        params[f"DYN_{path.upper()}"] = dynamic * (lsb / loaded) * window / units
+    return params
+
+
+def control_text(tone=False, vdd=1.8):
     """R_L and cell currents at each operating point, and one transient for each set of codes."""
     saves = " ".join([f"v(xdut.{node})" for node in DAC_NODES] + ["v(xdut.sump)", "v(xdut.sumn)", "v(outp)", "v(outn)"])
     lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", ""]
@@ -156,14 +272,29 @@ def control_text():
             for cell in CELLS:
                 vector = f"@m.xdut.{dac}.xmc{cell}.msky130_fd_pr__pfet_01v8_lvt[id]"
                 lines += [f"let cell = abs({vector})", f'echo "cell {name} {dac} {cell} = $&cell"']
+        lines += dac_lines(name)
         lines += [f"tran 20p {STOP_S * 1e9:g}n", f"wrdata {name}.dat {saves}", ""]
+
+    # Trim steps against the main steps, both loaded alike at the operating point
+    lines += code_lines("i", 64) + code_lines("q", 64)
+    lines += trim_lines("i", TRIM_CODES[0]) + trim_lines("q", TRIM_CODES[1]) + ["reset", "op"]
+    lines += dac_lines("trim")
+
+    # The tone once through the latches, from the operating point at its first code
+    if tone:
+        first_i, first_q = codes.tone_codes()[0]
+        lines += trim_lines("i", 0) + trim_lines("q", 0) + code_lines("i", first_i) + code_lines("q", first_q)
+        lines += ["reset"] + tone_lines(vdd)
+        lines += [f"save {' '.join(f'v(xdut.{node})' for node in DAC_NODES)} v(dclk)",
+                  f"tran 20p {TONE_STOP * 1e9:g}n",
+                  f"wrdata tone.dat {' '.join(f'v(xdut.{node})' for node in DAC_NODES)} v(dclk)"]
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def deck_text(header, netlist):
+def deck_text(header, netlist, tone=False, vdd=1.8):
     title = "* Model parameters: DACs, bias, divider, mixer core and buffer with static codes"
-    return f"{title}\n{header}\n{netlist}\n{circuit_text()}\n{control_text()}"
+    return f"{title}\n{header}\n{netlist}\n{circuit_text()}\n{control_text(tone, vdd)}"
 
 
 def pole_frequency(freq, magnitude):
@@ -272,8 +403,9 @@ def summary(params):
 
 
 def read_operating(path):
-    """R_L of each DAC node and the cell currents of each set of codes, from the deck's echoed lines."""
-    loads, cells = {}, {}
+    """R_L of each DAC node, the cell currents of each set of codes and the differential DAC voltages
+    of each operating point, from the deck's echoed lines."""
+    loads, cells, pairs = {}, {}, {}
     with open(path) as handle:
         for line in handle:
             words = line.split()
@@ -281,6 +413,8 @@ def read_operating(path):
                 loads[words[0][2:]] = float(words[2])
             elif len(words) == 6 and words[0] == "cell" and words[4] == "=":
                 cells.setdefault(words[1], {}).setdefault(words[2], {})[words[3]] = float(words[5])
+            elif len(words) == 5 and words[0] == "dac" and words[3] == "=":
+                pairs[words[1], words[2]] = float(words[4])
     missing = [node for node in DAC_NODES if node not in loads]
     if missing:
         raise ParameterError(f"{path}: no R_L for {', '.join(missing)}")
@@ -291,7 +425,24 @@ def read_operating(path):
             found = cells.get(name, {}).get(dac, {})
             if sorted(found) != sorted(CELLS):
                 raise ParameterError(f"{path}: cell currents of {dac} missing for {name}")
-    return loads, cells
+    missing = [f"{name} {side}" for name in [name for name, _, _ in CODE_SETS] + ["trim"] for side in "iq"
+               if (name, side) not in pairs]
+    if missing:
+        raise ParameterError(f"{path}: no DAC voltage for {', '.join(missing)}")
+    return loads, cells, pairs
+
+
+def trim_steps(pairs, lsb_i, lsb_q):
+    """Open-circuit trim step of each path: its loaded step at the operating point against the loaded
+    full-scale step, both through the same network, times the open-circuit LSB."""
+    steps = {}
+    for path, lsb, code, high, low in (("i", lsb_i, TRIM_CODES[0], "i_high", "i_low"),
+                                       ("q", lsb_q, TRIM_CODES[1], "q_high", "q_low")):
+        full = pairs[high, path] - pairs[low, path]
+        if full <= 0:
+            raise ParameterError(f"the {path} DAC's loaded voltage does not step with its code")
+        steps[f"TRIM_{path.upper()}"] = lsb * 127 * (pairs["trim", path] - pairs["mid", path]) / (code * full)
+    return steps
 
 
 def read_ac(path, columns):
@@ -311,8 +462,9 @@ def simulate(workdir, name, text):
         raise ParameterError(f"ngspice failed, see {name}.log")
 
 
-def run(workdir, header, netlist):
-    """Run both decks in workdir; return the model parameters."""
+def run(workdir, header, netlist, tone=False, vdd=1.8):
+    """Run both decks in workdir; return the model parameters, with the dynamic offsets of a tone
+    record when tone is set."""
     simulate(workdir, "bandwidth", f"* Model parameters: DAC and sum poles, LO static\n{header}\n{netlist}\n"
              + bandwidth_text())
     freq, (dac_i,) = read_ac(os.path.join(workdir, "ac_i.dat"), ["mag_dac_i"])
@@ -321,15 +473,20 @@ def run(workdir, header, netlist):
     f_dac_i, f_dac_q = pole_frequency(freq, dac_i), pole_frequency(freq_q, dac_q)
     f_sum = pole_frequency(freq_sum, sum_network)
 
-    simulate(workdir, "params", deck_text(header, netlist))
-    loads, cells = read_operating(os.path.join(workdir, "params.log"))
+    simulate(workdir, "params", deck_text(header, netlist, tone, vdd))
+    loads, cells, pairs = read_operating(os.path.join(workdir, "params.log"))
     records, open_volts = {}, {}
     for code_set, code_i, code_q in CODE_SETS:
         waves = spectrum.read_wrdata(os.path.join(workdir, f"{code_set}.dat"))
         records[code_set] = record_figures(waves)
         open_volts[code_set, "i"] = open_circuit(loads, cells[code_set], code_i, "i")
         open_volts[code_set, "q"] = open_circuit(loads, cells[code_set], code_q, "q")
-    return extract(records, open_volts, f_dac_i, f_dac_q, f_sum)
+    params = extract(records, open_volts, f_dac_i, f_dac_q, f_sum)
+    params.update(trim_steps(pairs, params["V_LSB_I"], params["V_LSB_Q"]))
+    if tone:
+        waves = spectrum.read_wrdata(os.path.join(workdir, "tone.dat"))
+        params.update(dynamic_parameters(waves, vdd, params["V_LSB_I"], params["V_LSB_Q"]))
+    return params
 
 
 def write_params(path, params):
@@ -338,13 +495,30 @@ def write_params(path, params):
             handle.write(f"{key} = {value:.9g}\n")
 
 
-def run_bench(workdir):
+def read_params(path):
+    """Parameters as write_params keeps them, one NAME = VALUE a line."""
+    params = {}
+    with open(path) as handle:
+        for number, line in enumerate(handle, start=1):
+            words = line.split()
+            if len(words) != 3 or words[1] != "=":
+                raise ParameterError(f"{path}:{number}: not NAME = VALUE")
+            try:
+                params[words[0]] = float(words[2])
+            except ValueError:
+                raise ParameterError(f"{path}:{number}: {words[2]} is not a number") from None
+    if not params:
+        raise ParameterError(f"{path}: no parameter")
+    return params
+
+
+def run_bench(workdir, tone=False):
     """Parameters of the corner and sample that signoff sets up, kept in workdir/params.txt as well."""
     with open(os.environ["SIGNOFF_HEADER"]) as handle:
         header = handle.read()
     with open(os.environ["SIGNOFF_NETLIST"]) as handle:
         netlist = handle.read()
-    params = run(workdir, header, netlist)
+    params = run(workdir, header, netlist, tone, float(os.environ["SIGNOFF_VDD"]))
     write_params(os.path.join(workdir, "params.txt"), params)
     return params
 

@@ -1,15 +1,20 @@
 * I/Q quadrature modulator top
 
 .subckt iqmod VDD VSS CLK CLKB DCLK RST_N I0 I1 I2 I3 I4 I5 I6 Q0 Q1 Q2 Q3 Q4 Q5 Q6 IREF OUTP OUTN
++ CAL SB CAL_DONE
 
-* Switch logic
+* Switch, sideband and calibration logic
 xlogic DCLK RST_N I0 I1 I2 I3 I4 I5 I6 Q0 Q1 Q2 Q3 Q4 Q5 Q6
 + SWI0 SWI1 SWI2 SWI3 SWI4 SWI5 SWI6 SWI7 SWI8 SWI9 SWI10
-+ SWQ0 SWQ1 SWQ2 SWQ3 SWQ4 SWQ5 SWQ6 SWQ7 SWQ8 SWQ9 SWQ10 VDD VSS iqmod_logic
++ SWQ0 SWQ1 SWQ2 SWQ3 SWQ4 SWQ5 SWQ6 SWQ7 SWQ8 SWQ9 SWQ10
++ CAL SB DEC_I DEC_Q CAL_DONE TI0 TI1 TI2 TI3 TI4 TI5 TQ0 TQ1 TQ2 TQ3 TQ4 TQ5
++ SENSE_EN CHOP AZ STROBE VDD VSS iqmod_logic
 
 * Analog blocks
 xanalog SWI0 SWI1 SWI2 SWI3 SWI4 SWI5 SWI6 SWI7 SWI8 SWI9 SWI10
-+ SWQ0 SWQ1 SWQ2 SWQ3 SWQ4 SWQ5 SWQ6 SWQ7 SWQ8 SWQ9 SWQ10 CLK CLKB DCLK IREF OUTP OUTN VDD VSS iqmod_analog
++ SWQ0 SWQ1 SWQ2 SWQ3 SWQ4 SWQ5 SWQ6 SWQ7 SWQ8 SWQ9 SWQ10
++ TI0 TI1 TI2 TI3 TI4 TI5 TQ0 TQ1 TQ2 TQ3 TQ4 TQ5 SENSE_EN CHOP AZ STROBE DEC_I DEC_Q
++ CLK CLKB DCLK IREF OUTP OUTN VDD VSS iqmod_analog
 
 * Wire loads of the switch lines
 CWSWI0 SWI0 VSS 3f
@@ -35,15 +40,41 @@ CWSWQ8 SWQ8 VSS 3f
 CWSWQ9 SWQ9 VSS 3f
 CWSWQ10 SWQ10 VSS 3f
 
+* Wire loads of the trim and detector lines
+CWTI0 TI0 VSS 3f
+CWTI1 TI1 VSS 3f
+CWTI2 TI2 VSS 3f
+CWTI3 TI3 VSS 3f
+CWTI4 TI4 VSS 3f
+CWTI5 TI5 VSS 3f
+CWTQ0 TQ0 VSS 3f
+CWTQ1 TQ1 VSS 3f
+CWTQ2 TQ2 VSS 3f
+CWTQ3 TQ3 VSS 3f
+CWTQ4 TQ4 VSS 3f
+CWTQ5 TQ5 VSS 3f
+CWSENSE_EN SENSE_EN VSS 3f
+CWCHOP CHOP VSS 3f
+CWAZ AZ VSS 3f
+CWSTROBE STROBE VSS 3f
+CWDEC_I DEC_I VSS 3f
+CWDEC_Q DEC_Q VSS 3f
+
 .ends iqmod
 
 * Analog part of the modulator, driven by the DAC switch lines, which the DACs latch on DCLK's falling edge
 .subckt iqmod_analog SWI0 SWI1 SWI2 SWI3 SWI4 SWI5 SWI6 SWI7 SWI8 SWI9 SWI10
-+ SWQ0 SWQ1 SWQ2 SWQ3 SWQ4 SWQ5 SWQ6 SWQ7 SWQ8 SWQ9 SWQ10 CLK CLKB DCLK IREF OUTP OUTN VDD VSS
++ SWQ0 SWQ1 SWQ2 SWQ3 SWQ4 SWQ5 SWQ6 SWQ7 SWQ8 SWQ9 SWQ10
++ TI0 TI1 TI2 TI3 TI4 TI5 TQ0 TQ1 TQ2 TQ3 TQ4 TQ5 SENSE_EN CHOP AZ STROBE DEC_I DEC_Q
++ CLK CLKB DCLK IREF OUTP OUTN VDD VSS
 
 * DACs, unary lines first
 xdaci SWI4 SWI5 SWI6 SWI7 SWI8 SWI9 SWI10 SWI0 SWI1 SWI2 SWI3 DCLK DAC_IP DAC_IN VBP VBPC VDD VSS iq_dac
 xdacq SWQ4 SWQ5 SWQ6 SWQ7 SWQ8 SWQ9 SWQ10 SWQ0 SWQ1 SWQ2 SWQ3 DCLK DAC_QP DAC_QN VBP VBPC VDD VSS iq_dac
+
+* Carrier trim of each DAC
+xtrimi TI0 TI1 TI2 TI3 TI4 TI5 DAC_IP DAC_IN VBP VBPC VDD VSS trim_dac
+xtrimq TQ0 TQ1 TQ2 TQ3 TQ4 TQ5 DAC_QP DAC_QN VBP VBPC VDD VSS trim_dac
 
 * Bias
 xbias IREF VBP VBPC VBO VBN VDD VSS bias
@@ -54,6 +85,9 @@ xmix LO_I LO_IB LO_Q LO_QB DAC_IP DAC_IN DAC_QP DAC_QN SUMP SUMN VDD VSS mixer_c
 
 * Output buffer
 xbuf SUMP SUMN OUTP OUTN VBO VBN VDD VSS out_buffer
+
+* Carrier detector on the output, on the divider's LO phases
+xsense OUTP OUTN LO_I LO_IB LO_Q LO_QB SENSE_EN CHOP AZ STROBE DEC_I DEC_Q VDD VSS carrier_sense
 
 * Wire loads between blocks
 CWDIP DAC_IP VSS 10f

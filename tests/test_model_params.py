@@ -129,13 +129,31 @@ def test_operating_point_lines(tmp_path):
     for name, _, _ in model_params.CODE_SETS:
         for dac in model_params.DACS:
             lines += [f"cell {name} {dac} {cell} = {units * 4e-6}" for cell, units in UNITS.items()]
+    for name in [name for name, _, _ in model_params.CODE_SETS] + ["trim"]:
+        lines += [f"dac {name} i = 0.01", f"dac {name} q = -0.02"]
     path = tmp_path / "params.log"
     path.write_text("\n".join(lines) + "\n")
-    loads, cells = model_params.read_operating(str(path))
+    loads, cells, pairs = model_params.read_operating(str(path))
+    assert pairs["trim", "q"] == -0.02
     assert loads["dac_qn"] == 1000.5
     assert cells["q_low"]["xdacq"]["b3"] == pytest.approx(32e-6)
 
-    # A missing cell fails
+    # A missing DAC voltage fails, and so does a missing cell
     path.write_text("\n".join(lines[:-1]) + "\n")
     with pytest.raises(model_params.ParameterError):
         model_params.read_operating(str(path))
+    path.write_text("\n".join(line for line in lines if line != lines[-20]) + "\n")
+    with pytest.raises(model_params.ParameterError):
+        model_params.read_operating(str(path))
+
+
+def test_trim_steps_scale_the_open_circuit_lsb():
+    # Loaded full scale 0.4 V over 127 LSB; 16 trim codes move 0.4/127 V, one LSB, so a code is LSB/16
+    pairs = {("i_high", "i"): 0.2, ("i_low", "i"): -0.2, ("q_high", "q"): 0.25, ("q_low", "q"): -0.25,
+             ("mid", "i"): 0.001, ("mid", "q"): -0.002, ("trim", "i"): 0.001 + 0.4 / 127, ("trim", "q"): -0.002 - 0.5 / 127}
+    steps = model_params.trim_steps(pairs, 8e-3, 9e-3)
+    assert steps["TRIM_I"] == pytest.approx(8e-3 / 16)
+    assert steps["TRIM_Q"] == pytest.approx(-9e-3 / 16)
+    pairs["i_high", "i"] = -0.3
+    with pytest.raises(model_params.ParameterError):
+        model_params.trim_steps(pairs, 8e-3, 9e-3)
