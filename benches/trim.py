@@ -39,6 +39,10 @@ RESPONSE_WINDOWS = ((20e-9, 100e-9), (110e-9, 190e-9), (200e-9, 280e-9))
 CHECK_STOP_NS = 190
 CHECK_WINDOWS = ((20e-9, 100e-9), (110e-9, 190e-9))
 
+# The model's calibration runs with the detector's residual offset at the carrier_sense row's
+# decision level, the widest dead zone that the detector's row allows
+SENSE_LEVEL_V = 0.35e-3
+
 # The check record is the parameter record's chip when its untrimmed carrier agrees within this
 AGREEMENT_LSB = 0.03
 
@@ -291,9 +295,8 @@ def plan(workdir):
     base = model_params.read_params(os.path.join(workdir, "params", "params.txt"))
     params = chip_parameters(base, paths, zero, gain_i, gain_q)
     model_params.write_params(os.path.join(workdir, "chip_params.txt"), params)
-    result = model_run.run_calibration(params, codes.tone_codes() * 3, os.path.join(workdir, "calibration"))
-    model = spectrum.ssb_figures(result.time, result.output, result.tone_start, result.tone_start + 80e-9,
-                                 points=int(round(80e-9 / params.get("STEP", 156.25e-12))))
+    result, model = model_run.calibrated_tone(model_run.with_sense_offset(params, SENSE_LEVEL_V),
+                                              os.path.join(workdir, "calibration"))
     return {
         "zero": [zero.real, zero.imag], "wanted": [wanted.real, wanted.imag],
         "step": [step.real, step.imag], "trimmed": [trimmed.real, trimmed.imag],
