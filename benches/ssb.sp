@@ -24,7 +24,9 @@ vdclk dclk_src 0 pulse(0 {vdd} {dclk_delay} 50p 50p 4.95n 10n)
 rclk clk_src CLK 50
 rclkb clkb_src CLKB 50
 rdclk dclk_src DCLK 50
-vrst RST_N 0 {vdd}
+* Reset through the operating point, released 250 ps before the first DCLK edge, so the
+* calibration logic starts idle and the switch registers at mid-scale
+vrst RST_N 0 pwl(0 0 10p 0 60p {vdd})
 
 * No calibration, wanted sideband above the carrier
 vcal CAL 0 0

@@ -166,8 +166,9 @@ def pins_top(text):
     return "\n".join(body) + "\n"
 
 
-def session_text(header, netlist, vdd, delay_ns):
-    """Whole-circuit deck from the ssb template: the response record, the plan, then the check record."""
+def session_text(header, netlist, vdd, delay_ns, check=True):
+    """Whole-circuit deck from the ssb template: the response record, the plan, then the check record
+    unless check is off."""
     with open(TEMPLATE) as handle:
         template = handle.read().splitlines()
     with open(TOP) as handle:
@@ -199,9 +200,10 @@ def session_text(header, netlist, vdd, delay_ns):
     saves = " ".join(SAVES)
     plan = f"python3 {os.path.join(BENCHES, 'trim.py')} plan"
     lines += [".control", "set wr_singlescale", "set wr_vecnames",
-              f"tran 20p {RESPONSE_STOP_NS}n", f"wrdata response.dat {saves}",
-              f"shell {plan}", "source plan.ctl",
-              f"tran 20p {CHECK_STOP_NS}n", f"wrdata check.dat {saves}", "quit", ".endc", ".end"]
+              f"tran 20p {RESPONSE_STOP_NS}n", f"wrdata response.dat {saves}", f"shell {plan}"]
+    if check:
+        lines += ["source plan.ctl", f"tran 20p {CHECK_STOP_NS}n", f"wrdata check.dat {saves}"]
+    lines += ["quit", ".endc", ".end"]
     title = "* trim: code offsets and the calibration's trims on one chip"
     return "\n".join([title, header, netlist, kit_cells(), top] + lines) + "\n"
 
