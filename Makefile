@@ -14,7 +14,7 @@ CONFIG := signoff/iqmod.toml
 JOBS ?= 2
 
 .PHONY: all build netlist logic typical test unit signoff release duty dclk-phase crossed mismatch picture plots flow cost clean \
-  buffer-attempts dac-attempts dclk-phase-crossed supply-split
+  buffer-attempts dac-attempts dclk-phase-crossed supply-split calibrate
 
 all: build typical
 
@@ -170,6 +170,11 @@ supply-split: build
 	  scripts/record.sh $$variant scripts/in_copy.sh build/variants/$$variant \
 	    signoff sim $(CONFIG) ssb --corner tt --samples 0 --out build/signoff/$$variant; \
 	done
+
+# One whole calibration on transistors at tt, on the first mismatch sample, against the model's
+calibrate: build
+	scripts/record.sh calibrate signoff sim scripts/calibrate.toml calibrate --corner tt --samples 1 \
+	  --out build/signoff/calibrate
 
 # The ssb bench with 32 mismatch samples at the two extreme corners
 mismatch: build

@@ -49,7 +49,7 @@ def bit_source(name, node, bits, stop_ns, later_bits=None, step_sample=None):
     return f"{name} {node}_src 0 pwl({text}) td={{dclk_delay}}\nr{name} {node}_src {node} 50\n"
 
 
-def segment_pins(segments, stop_ns):
+def segment_pins(segments, stop_ns, trims=True):
     """Breakpoints of every code and trim pin for a run in segments.
 
     Each segment is (first sample, tone offset I, tone offset Q, trim I, trim Q): the tone shifted
@@ -61,18 +61,18 @@ def segment_pins(segments, stop_ns):
         for path, name in ((0, "i"), (1, "q")):
             patterns = [(first, [(code[path] >> bit) & 1 for code in tone]) for first, tone in tones]
             pins[f"v{name}{bit}"] = (f"{name.upper()}{bit}", pin_points(patterns, stop_ns))
-    for bit in range(TRIM_BITS):
+    for bit in range(TRIM_BITS if trims else 0):
         for index, name in ((3, "ti"), (4, "tq")):
             patterns = [(segment[0], [(segment[index] >> bit) & 1]) for segment in segments]
             pins[f"v{name}{bit}"] = (f"{name.upper()}{bit}", pin_points(patterns, stop_ns))
     return pins
 
 
-def segment_sources(segments, stop_ns, vdd, delay_ns):
+def segment_sources(segments, stop_ns, vdd, delay_ns, trims=True):
     """Deck lines of segment_pins through 50 Ohm, levels in volts and the DCLK delay in the times, so
     that a later record can alter them."""
     lines = []
-    for name, (node, points) in segment_pins(segments, stop_ns).items():
+    for name, (node, points) in segment_pins(segments, stop_ns, trims).items():
         text = " ".join(f"{t + delay_ns:.4f}n {v * vdd:g}" for t, v in points)
         lines.append(f"{name} {node}_src 0 pwl({text})\nr{name} {node}_src {node} 50\n")
     return "".join(lines)
