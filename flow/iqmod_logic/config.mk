@@ -14,9 +14,9 @@ export SLOW_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
 
-# A 50 um core keeps utilization near 45% and takes one VDD strap between two
-# VSS straps on both met4 and met5 from the platform grid.
-export DIE_AREA = 0 0 60 60
-export CORE_AREA = 5 5 55 55
+# A 75 um core keeps utilization near 40% with the calibration and takes
+# several straps on both met4 and met5 from the platform grid.
+export DIE_AREA = 0 0 85 85
+export CORE_AREA = 5 5 80 80
 
 export NUM_CORES = 2
