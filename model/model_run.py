@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Icarus runs of the real-number modulator model driven by iqmod_logic."""
 import argparse
+import collections
 import math
 import numbers
 import os
@@ -22,6 +23,13 @@ TOP = "iqmod_model_tb"
 PERIOD_NS = 10.0
 CARRIER_HZ = 400e6
 BASEBAND_HZ = 12.5e6
+
+
+CALIBRATION_FIGURES = ("cal_trim_i", "cal_trim_q", "cal_periods")
+TRIM_MIN, TRIM_MAX = -32, 31
+CAL_LIMIT = 2000
+
+Calibration = collections.namedtuple("Calibration", "trim_i trim_q periods time_s differential")
 
 
 class ModelError(Exception):
@@ -119,8 +127,8 @@ def read_record(path, steps, step):
     return data[:, 0], data[:, 1]
 
 
-def run_model(params, codes, workdir, stop_ns=None):
-    """Play (I, Q) codes, one per 10 ns DCLK period, and return time (s) and OUTP - OUTN (V) at every step."""
+def simulate(params, codes, workdir, stop_ns, plusargs=()):
+    """Compile and run the model testbench, and return the record's step and the simulator log."""
     values = checked_parameters(params, model_parameters())
     pairs = checked_codes(codes)
     step = values["STEP"]
@@ -138,7 +146,8 @@ def run_model(params, codes, workdir, stop_ns=None):
     codes_path = os.path.join(workdir, "codes.txt")
     record_path = os.path.join(workdir, "record.txt")
     program = os.path.join(workdir, "model.vvp")
-    for stale in (record_path, program):
+    simulator_log = os.path.join(workdir, "vvp.log")
+    for stale in (record_path, program, simulator_log):
         if os.path.exists(stale):
             os.remove(stale)
     with open(codes_path, "w") as handle:
@@ -151,10 +160,53 @@ def run_model(params, codes, workdir, stop_ns=None):
     # Simulate and read the record
     log(f"simulating {len(pairs)} codes, {steps} steps")
     start = time.monotonic()
-    run_checked(["vvp", "-n", program, f"+codes={codes_path}", f"+record={record_path}", f"+steps={steps}"],
-                os.path.join(workdir, "vvp.log"), "vvp")
+    run_checked(["vvp", "-n", program, f"+codes={codes_path}", f"+record={record_path}", f"+steps={steps}",
+                 *plusargs], simulator_log, "vvp")
     log(f"simulated in {time.monotonic() - start:.2f} s")
-    return read_record(record_path, steps, step)
+    time_s, differential = read_record(record_path, steps, step)
+    return time_s, differential, simulator_log
+
+
+def run_model(params, codes, workdir, stop_ns=None):
+    """Play (I, Q) codes, one per 10 ns DCLK period, and return time (s) and OUTP - OUTN (V) at every step."""
+    time_s, differential, _ = simulate(params, codes, workdir, stop_ns)
+    return time_s, differential
+
+
+def read_calibration(path):
+    """Trim codes and calibration time that the testbench printed."""
+    if not os.path.isfile(path):
+        raise ModelError(f"no simulator log {path}")
+    with open(path) as handle:
+        text = handle.read()
+    if "calibration timed out" in text:
+        raise ModelError(f"{path}: calibration timed out")
+    found = {}
+    for name in CALIBRATION_FIGURES:
+        lines = re.findall(rf"^{name} = (.*)$", text, re.M)
+        if len(lines) != 1:
+            raise ModelError(f"{path}: {len(lines)} lines of {name}, one expected")
+        if not re.fullmatch(r"-?[0-9]+", lines[0].strip()):
+            raise ModelError(f"{path}: {name} = {lines[0].strip()} is not a known integer")
+        found[name] = int(lines[0])
+    for name in ("cal_trim_i", "cal_trim_q"):
+        if not TRIM_MIN <= found[name] <= TRIM_MAX:
+            raise ModelError(f"{path}: {name} = {found[name]} is outside {TRIM_MIN} to {TRIM_MAX}")
+    if not 0 < found["cal_periods"] <= CAL_LIMIT:
+        raise ModelError(f"{path}: cal_periods = {found['cal_periods']} is outside 1 to {CAL_LIMIT}")
+    return found["cal_trim_i"], found["cal_trim_q"], found["cal_periods"]
+
+
+def run_calibration(params, codes, workdir, sb=False, stop_ns=None):
+    """Calibrate after reset, then play (I, Q) codes from the first falling DCLK edge after CAL_DONE.
+
+    Returns the trim codes, the calibration time in DCLK periods, and time (s) and OUTP - OUTN (V) at
+    every step of the codes, with time counted from the start of the codes.
+    """
+    plusargs = ["+cal"] + (["+sb"] if sb else [])
+    time_s, differential, simulator_log = simulate(params, codes, workdir, stop_ns, plusargs)
+    trim_i, trim_q, periods = read_calibration(simulator_log)
+    return Calibration(trim_i, trim_q, periods, time_s, differential)
 
 
 def phasor(time_s, value, freq, start, stop):

@@ -189,3 +189,81 @@ def test_record_reader(tmp_path):
         model_run.read_record(str(path), 4, STEP)
     with pytest.raises(ModelError):
         model_run.read_record(str(tmp_path / "missing.txt"), 4, STEP)
+
+
+# Calibration through iqmod_logic and the model's detector
+TRIM_STEP = DEFAULTS["TRIM_I"]
+QUIET = {"CARRIER_RE": 0.0, "CARRIER_IM": 0.0, "DET_ROT": 0.0}
+
+
+@pytest.mark.parametrize("offsets, expected", [
+    ({"V_OS_I": 9 * TRIM_STEP}, (-9, 0)),
+    ({"V_OS_Q": -6 * TRIM_STEP}, (0, 6)),
+])
+def test_calibration_finds_a_known_carrier(tmp_path, offsets, expected):
+    result = model_run.run_calibration(dict(QUIET, **offsets), codes.tone_codes() * 2, tmp_path)
+    assert abs(result.trim_i - expected[0]) <= 1
+    assert abs(result.trim_q - expected[1]) <= 1
+    assert 384 <= result.periods <= 392
+    assert result.time_s.size == round(160e-9 / STEP)
+
+    # Trims within one step on each axis leave at most the carrier of 1.41 steps with the tone
+    carrier = model_run.phasor(result.time_s, result.differential, LO_HZ, 80e-9, 160e-9)
+    h_sum = 1 / abs(1 + 1j * LO_HZ / DEFAULTS["F_SUM"])
+    per_step = DEFAULTS["G_BUF"] * h_sum * 0.5 * (4 / math.pi) * DEFAULTS["K_I_RE"] * TRIM_STEP
+    assert abs(carrier) < 1.6 * per_step
+
+
+def test_offset_beyond_the_carrier_ties_every_decision(tmp_path):
+    # An offset that does not flip with CHOP gives equal decisions, which hold the trim at zero
+    params = dict(QUIET, V_OS_I=9 * TRIM_STEP, DET_OS_I=5e-3)
+    result = model_run.run_calibration(params, [(64, 64)], tmp_path)
+    assert result.trim_i == 0
+    assert abs(result.trim_q) <= 1
+
+
+def test_calibration_keeps_the_lower_sideband(tmp_path):
+    result = model_run.run_calibration(QUIET, codes.tone_codes() * 2, tmp_path, sb=True)
+    upper = model_run.phasor(result.time_s, result.differential, LO_HZ + 12.5e6, 80e-9, 160e-9)
+    lower = model_run.phasor(result.time_s, result.differential, LO_HZ - 12.5e6, 80e-9, 160e-9)
+    assert 20 * math.log10(abs(lower) / abs(upper)) > 30
+
+
+def test_dynamic_offset_moves_the_carrier_as_a_static_offset(tmp_path):
+    # Codes 63 and 64 switch 31 units at every update, so DYN_I acts as 31 * DYN_I per 10 ns
+    alternating = [(63, 64), (64, 64)] * 8
+    dynamic = 2e-13
+    static = 31 * dynamic / 10e-9
+    phasors = []
+    for name, params in (("zero", {}), ("dynamic", {"DYN_I": dynamic}), ("static", {"V_OS_I": static})):
+        time_s, differential = model_run.run_model(params, alternating, tmp_path / name)
+        phasors.append(model_run.phasor(time_s, differential, LO_HZ, 80e-9, 160e-9))
+    zero, with_dynamic, with_static = phasors
+    ratio = (with_dynamic - zero) / (with_static - zero)
+    assert abs(ratio) == pytest.approx(1.0, abs=0.15)
+    assert math.degrees(abs(cmath.phase(ratio))) < 15
+
+
+def write_log(path, lines):
+    path.write_text("\n".join(["iqmod_model_tb: 8 codes, 512 steps"] + lines) + "\n")
+    return str(path)
+
+
+def test_calibration_log_reader(tmp_path):
+    good = ["cal_trim_i = -9", "cal_trim_q = 1", "cal_periods = 387"]
+    assert model_run.read_calibration(write_log(tmp_path / "good.log", good)) == (-9, 1, 387)
+
+    garbled = {
+        "missing trim": good[1:],
+        "unknown trim": ["cal_trim_i = x"] + good[1:],
+        "repeated": good + ["cal_trim_q = 2"],
+        "out of range": ["cal_trim_i = 40"] + good[1:],
+        "no time": good[:2] + ["cal_periods = "],
+        "too long": good[:2] + ["cal_periods = 2001"],
+        "timed out": ["iqmod_model_tb: calibration timed out after 2000 DCLK periods"],
+    }
+    for name, lines in garbled.items():
+        with pytest.raises(ModelError):
+            model_run.read_calibration(write_log(tmp_path / f"{name}.log", lines))
+    with pytest.raises(ModelError):
+        model_run.read_calibration(str(tmp_path / "missing.log"))
