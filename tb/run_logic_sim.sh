@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Switch logic bench on the RTL and on the gate netlist
+# Switch and calibration logic bench on the RTL and on the gate netlist
 set -euo pipefail
 
 build=build/logic
@@ -18,7 +18,7 @@ unknowns=0
 for view in rtl gate; do
     log="$build/$view.log"
     vvp -n "$build/$view.vvp" > "$log"
-    grep -E '^(FAIL|sideband)' "$log" >&2 || true
+    grep -E '^(FAIL|sideband|calibration)' "$log" >&2 || true
     fail=$(sed -n 's/^failures = \([0-9][0-9]*\)$/\1/p' "$log")
     unknown=$(sed -n 's/^reset_unknowns = \([0-9][0-9]*\)$/\1/p' "$log")
     if [ -z "$fail" ] || [ -z "$unknown" ]; then
