@@ -13,6 +13,7 @@ import time
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
+import spectrum  # noqa: E402
 from codes import tone_codes  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -28,6 +29,11 @@ BASEBAND_HZ = 12.5e6
 CALIBRATION_FIGURES = ("cal_trim_i", "cal_trim_q", "cal_periods")
 TRIM_MIN, TRIM_MAX = -32, 31
 CAL_LIMIT = 2000
+
+# The tone's figures are read over one tone period once the DAC and sum poles have settled
+TONE_SETTLE_S = 100e-9
+TONE_PERIOD_S = 80e-9
+TONE_REPEATS = 3
 
 Calibration = collections.namedtuple("Calibration", "trim_i trim_q periods time_s differential")
 
@@ -207,6 +213,35 @@ def run_calibration(params, codes, workdir, sb=False, stop_ns=None):
     time_s, differential, simulator_log = simulate(params, codes, workdir, stop_ns, plusargs)
     trim_i, trim_q, periods = read_calibration(simulator_log)
     return Calibration(trim_i, trim_q, periods, time_s, differential)
+
+
+def tone_window(params):
+    """One tone period from the first update instant after the DAC and sum poles have settled."""
+    step = checked_parameters(params, model_parameters())["STEP"]
+    start = (math.floor(TONE_SETTLE_S / step) + 0.5) * step
+    return start, start + TONE_PERIOD_S, int(round(TONE_PERIOD_S / step))
+
+
+def tone_figures(params, workdir):
+    """Wanted sideband, image and carrier of the full-scale tone, without a calibration."""
+    time_s, differential = run_model(params, tone_codes() * TONE_REPEATS, workdir)
+    start, stop, points = tone_window(params)
+    return spectrum.ssb_figures(time_s, differential, start, stop, points=points)
+
+
+def calibrated_tone(params, workdir, sb=False):
+    """Calibrate, then play the full-scale tone with the trims; the calibration and the tone's figures."""
+    result = run_calibration(params, tone_codes() * TONE_REPEATS, workdir, sb)
+    start, stop, points = tone_window(params)
+    return result, spectrum.ssb_figures(result.time_s, result.differential, start, stop, points=points)
+
+
+def with_sense_offset(params, carrier_v):
+    """Parameters whose comparators carry the offset that a carrier of carrier_v peak differential at the
+    output gives at the detector, (2/pi) times it through the detector's gain, on both axes."""
+    gain = params.get("DET_GAIN", model_parameters()["DET_GAIN"])
+    offset = gain * 2.0 / math.pi * carrier_v
+    return dict(params, DET_OS_I=offset, DET_OS_Q=offset)
 
 
 def phasor(time_s, value, freq, start, stop):

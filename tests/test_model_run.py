@@ -267,3 +267,28 @@ def test_calibration_log_reader(tmp_path):
             model_run.read_calibration(write_log(tmp_path / f"{name}.log", lines))
     with pytest.raises(ModelError):
         model_run.read_calibration(str(tmp_path / "missing.log"))
+
+
+def test_sense_offset_is_the_detected_carrier():
+    params = model_run.with_sense_offset({"DET_GAIN": 2.0}, 0.35e-3)
+    assert params["DET_OS_I"] == pytest.approx(2.0 * 2 / math.pi * 0.35e-3)
+    assert params["DET_OS_Q"] == params["DET_OS_I"]
+
+
+def test_tone_window_spans_one_tone_period_of_whole_steps():
+    start, stop, points = model_run.tone_window({})
+    step = DEFAULTS["STEP"]
+    assert stop - start == pytest.approx(80e-9)
+    assert points == 512
+    assert (start / step) % 1 == pytest.approx(0.5)
+    assert start >= 100e-9
+
+
+def test_calibration_takes_out_a_known_offset(tmp_path):
+    # Five trim steps of offset on I: the untrimmed tone reads its carrier, the calibrated one far less
+    params = {"V_OS_I": -5 * DEFAULTS["TRIM_I"], "CARRIER_RE": 0.0, "CARRIER_IM": 0.0, "DET_ROT": 0.0}
+    untrimmed = model_run.tone_figures(params, tmp_path / "untrimmed")
+    result, calibrated = model_run.calibrated_tone(params, tmp_path / "calibrated")
+    assert abs(result.trim_i - 5) <= 1 and abs(result.trim_q) <= 1
+    assert untrimmed["carrier_leakage_dbc"] > -50
+    assert calibrated["carrier_leakage_dbc"] < untrimmed["carrier_leakage_dbc"] - 10
