@@ -5,7 +5,7 @@ export TMPDIR := /tmp
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
-LEAVES := quad_divider lo_driver iq_dac switch_quad out_buffer bias
+LEAVES := quad_divider lo_driver iq_dac switch_quad out_buffer bias carrier_sense
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 LOGIC := build/logic/iqmod_logic.spice build/logic/iqmod_logic.v
 CONFIG := signoff/iqmod.toml
