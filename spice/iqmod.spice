@@ -87,7 +87,7 @@ xmix LO_I LO_IB LO_Q LO_QB DAC_IP DAC_IN DAC_QP DAC_QN SUMP SUMN VDD VSS mixer_c
 xbuf SUMP SUMN OUTP OUTN VBO VBN VDD VSS out_buffer
 
 * Carrier detector on the output, on the divider's LO phases
-xsense OUTP OUTN LO_I LO_IB LO_Q LO_QB SENSE_EN CHOP AZ STROBE DEC_I DEC_Q VDD VSS carrier_sense
+xsense OUTP OUTN LO_I LO_IB LO_Q LO_QB SENSE_EN CHOP AZ STROBE DEC_I DEC_Q VBN VDD VSS carrier_sense
 
 * Wire loads between blocks
 CWDIP DAC_IP VSS 10f
