@@ -12,6 +12,9 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(
 import codes  # noqa: E402
 import spectrum  # noqa: E402
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import model_run  # noqa: E402
+
 LO_HZ = spectrum.CARRIER_HZ
 TWO_OVER_PI = 2.0 / math.pi
 
@@ -254,7 +257,8 @@ def dynamic_parameters(waves, vdd, lsb_i, lsb_q):
 
 def control_text(tone=False, vdd=1.8):
     """R_L and cell currents at each operating point, and one transient for each set of codes."""
-    saves = " ".join([f"v(xdut.{node})" for node in DAC_NODES] + ["v(xdut.sump)", "v(xdut.sumn)", "v(outp)", "v(outn)"])
+    saves = " ".join([f"v(xdut.{node})" for node in DAC_NODES] + ["v(xdut.sump)", "v(xdut.sumn)", "v(outp)", "v(outn)",
+                                                                  "v(xdut.lo_i)", "v(xdut.lo_q)"])
     lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", ""]
 
     # Read each R_L at the operating point; a resistor's current is not kept up to date in a transient
@@ -325,6 +329,19 @@ def record_figures(waves, start=SETTLE_S, stop=STOP_S):
     return figures
 
 
+def circuit_detector(records, vdd, start=SETTLE_S, stop=STOP_S):
+    """Detector pair of the transistors for a carrier of the I path: the output difference between the
+    I codes at both ends, times the divider's own LO squares, as two passive mixers take it."""
+    pairs = []
+    for waves in records:
+        time = spectrum.column(waves, next(iter(waves)))
+        grid, output = spectrum.resample(time, spectrum.difference(waves, "outp", "outn"), start, stop)
+        squares = [np.where(spectrum.resample(time, spectrum.column(waves, f"v(xdut.{lo})"), start, stop)[1] > vdd / 2,
+                            1.0, -1.0) for lo in ("lo_i", "lo_q")]
+        pairs.append(complex(np.mean(output * squares[0]), np.mean(output * squares[1])))
+    return pairs[0] - pairs[1]
+
+
 def open_circuit(loads, cells, code, path):
     """Open-circuit differential DAC voltage: each R_L times the cell currents steered to its node."""
     dac, positive, negative = ("xdaci", "dac_ip", "dac_in") if path == "i" else ("xdacq", "dac_qp", "dac_qn")
@@ -387,7 +404,7 @@ def summary(params):
     balance = params["V_LSB_Q"] * abs(gain_q) / (params["V_LSB_I"] * abs(gain_i)) - 1
     phase = cmath.phase(gain_q / gain_i)
     image = (balance ** 2 + phase ** 2) / 4
-    return {
+    figures = {
         "v_lsb_i_mv": 1e3 * params["V_LSB_I"], "v_lsb_q_mv": 1e3 * params["V_LSB_Q"],
         "v_os_i_mv": 1e3 * params["V_OS_I"], "v_os_q_mv": 1e3 * params["V_OS_Q"],
         "k_i": abs(gain_i), "k_q": abs(gain_q),
@@ -400,6 +417,16 @@ def summary(params):
         "f_dac_i_mhz": params["F_DAC_I"] / 1e6, "f_dac_q_mhz": params["F_DAC_Q"] / 1e6,
         "f_sum_mhz": params["F_SUM"] / 1e6, "g_buf": params["G_BUF"],
     }
+    # The calibration's parameters, once the whole run has taken them
+    if "TRIM_I" in params:
+        figures["trim_i_lsb"] = params["TRIM_I"] / params["V_LSB_I"]
+        figures["trim_q_lsb"] = params["TRIM_Q"] / params["V_LSB_Q"]
+    if "DET_ROT" in params:
+        figures["det_rot_deg"] = math.degrees(params["DET_ROT"])
+    for name in ("DYN_I", "DYN_Q"):
+        if name in params:
+            figures[f"{name.lower()}_fvs"] = 1e15 * params[name]
+    return figures
 
 
 def read_operating(path):
@@ -483,6 +510,12 @@ def run(workdir, header, netlist, tone=False, vdd=1.8):
         open_volts[code_set, "q"] = open_circuit(loads, cells[code_set], code_q, "q")
     params = extract(records, open_volts, f_dac_i, f_dac_q, f_sum)
     params.update(trim_steps(pairs, params["V_LSB_I"], params["V_LSB_Q"]))
+
+    # The detector's axes against the model's own: the transistors' pair angle less the model's
+    waves = [spectrum.read_wrdata(os.path.join(workdir, f"{name}.dat")) for name in ("i_high", "i_low")]
+    circuit = cmath.phase(circuit_detector(waves, vdd))
+    model = model_run.detector_angle(params, os.path.join(workdir, "model"))
+    params["DET_ROT"] = math.remainder(model - circuit, 2 * math.pi)
     if tone:
         waves = spectrum.read_wrdata(os.path.join(workdir, "tone.dat"))
         params.update(dynamic_parameters(waves, vdd, params["V_LSB_I"], params["V_LSB_Q"]))

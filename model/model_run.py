@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Icarus runs of the real-number modulator model driven by iqmod_logic."""
 import argparse
+import cmath
 import collections
 import math
 import numbers
@@ -34,6 +35,9 @@ CAL_LIMIT = 2000
 TONE_SETTLE_S = 100e-9
 TONE_PERIOD_S = 80e-9
 TONE_REPEATS = 3
+
+# The detector's angle is read over whole LO periods once the poles have settled
+DETECTOR_WINDOW_S = (100e-9, 160e-9)
 
 Calibration = collections.namedtuple("Calibration", "trim_i trim_q periods time_s differential")
 
@@ -242,6 +246,35 @@ def with_sense_offset(params, carrier_v):
     gain = params.get("DET_GAIN", model_parameters()["DET_GAIN"])
     offset = gain * 2.0 / math.pi * carrier_v
     return dict(params, DET_OS_I=offset, DET_OS_Q=offset)
+
+
+def lo_squares(time_s):
+    """The model's LO at each instant: lo_i is +1 for the first half of each LO period from t = 0, and
+    lo_q leads it by a quarter period."""
+    half = 0.5 / CARRIER_HZ
+    lo_i = np.where(np.floor(time_s / half) % 2 == 0, 1.0, -1.0)
+    lo_q = np.where(np.floor((time_s + half / 2) / half) % 2 == 0, 1.0, -1.0)
+    return lo_i, lo_q
+
+
+def detector_pair(time_s, value, lo_i, lo_q, start, stop):
+    """Mean of a value times each LO square over [start, stop), as I + jQ: the DC of two passive mixers."""
+    inside = (time_s >= start) & (time_s < stop)
+    if np.count_nonzero(inside) < 2:
+        raise ModelError(f"no samples between {start:.6g} and {stop:.6g} s")
+    return complex(np.mean(value[inside] * lo_i[inside]), np.mean(value[inside] * lo_q[inside]))
+
+
+def detector_angle(params, workdir):
+    """Angle of the model's own detector pair for a carrier of the I path, the I codes at both ends."""
+    start, stop = DETECTOR_WINDOW_S
+    records = []
+    for name, code in (("high", 127), ("low", 0)):
+        time_s, differential = run_model(params, [(code, 64)] * int(stop * 1e9 / PERIOD_NS + 1),
+                                         os.path.join(workdir, f"detector_{name}"), stop_ns=stop * 1e9)
+        records.append(differential)
+    lo_i, lo_q = lo_squares(time_s)
+    return cmath.phase(detector_pair(time_s, records[0] - records[1], lo_i, lo_q, start, stop))
 
 
 def phasor(time_s, value, freq, start, stop):

@@ -10,6 +10,7 @@ import pytest
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "model"))
 import model_params  # noqa: E402
+import spectrum  # noqa: E402
 
 LO = model_params.LO_HZ
 UNITS = {"u1": 16, "u2": 16, "u3": 16, "u4": 16, "u5": 16, "u6": 16, "u7": 16, "b0": 1, "b1": 2, "b2": 4, "b3": 8}
@@ -157,3 +158,21 @@ def test_trim_steps_scale_the_open_circuit_lsb():
     pairs["i_high", "i"] = -0.3
     with pytest.raises(model_params.ParameterError):
         model_params.trim_steps(pairs, 8e-3, 9e-3)
+
+
+def test_circuit_detector_reads_the_carrier_phase_against_the_lo():
+    vdd = 1.8
+    time = np.arange(0, model_params.STOP_S + 5e-12, 5e-12)
+    lo_i = np.where(np.cos(2 * math.pi * LO * time) > 0, vdd, 0.0)
+    lo_q = np.where(np.cos(2 * math.pi * LO * time + math.pi / 2) > 0, vdd, 0.0)
+    records = []
+    for sign in (1, -1):
+        output = sign * 0.01 * np.cos(2 * math.pi * LO * time + 0.5)
+        records.append({"time": time, "v(outp)": 1.0 + output / 2, "v(outn)": 1.0 - output / 2,
+                        "v(xdut.lo_i)": lo_i, "v(xdut.lo_q)": lo_q})
+    pair = model_params.circuit_detector(records, vdd)
+    assert cmath.phase(pair) == pytest.approx(0.5, abs=0.01)
+    assert abs(pair) == pytest.approx(2 / math.pi * 0.02, rel=0.01)
+    del records[0]["v(xdut.lo_q)"]
+    with pytest.raises(spectrum.MeasureError):
+        model_params.circuit_detector(records, vdd)

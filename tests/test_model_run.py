@@ -292,3 +292,19 @@ def test_calibration_takes_out_a_known_offset(tmp_path):
     assert abs(result.trim_i - 5) <= 1 and abs(result.trim_q) <= 1
     assert untrimmed["carrier_leakage_dbc"] > -50
     assert calibrated["carrier_leakage_dbc"] < untrimmed["carrier_leakage_dbc"] - 10
+
+
+def test_detector_angle_follows_the_path_gain(tmp_path):
+    # With the sum pole far away the mixers see the two LO squares themselves, so the pair's angle is
+    # the I path gain's
+    params = {"F_SUM": 1e12, "K_I_RE": 0.9 * math.cos(0.3), "K_I_IM": 0.9 * math.sin(0.3)}
+    assert model_run.detector_angle(params, tmp_path) == pytest.approx(0.3, abs=2e-3)
+    params["K_I_IM"] = -params["K_I_IM"]
+    assert model_run.detector_angle(params, tmp_path / "negative") == pytest.approx(-0.3, abs=2e-3)
+
+
+def test_lo_squares_lead_by_a_quarter_period():
+    time_s = (np.arange(64) + 0.5) * 2.5e-9 / 64
+    lo_i, lo_q = model_run.lo_squares(time_s)
+    assert list(lo_i[:32]) == [1.0] * 32 and list(lo_i[32:]) == [-1.0] * 32
+    assert np.array_equal(lo_q, np.roll(lo_i, -16))
