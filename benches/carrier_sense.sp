@@ -12,7 +12,6 @@ Carrier sense decisions, input load, kick-back and supply
 .param t0={dclk_delay+0.3n}
 
 * Carrier and 63/64 alternation at the buffer input, set by the control section
-.param amp_i=0 amp_q=0 phi_i=0 phi_q=0 alt=0 phi_alt=0
 .param sense_en=1 load_cm=0.84 sum_cm=0.25
 
 * Supplies, the detector on its own
@@ -52,12 +51,23 @@ cwoutn OUTN 0 5f
 cloadp OUTP 0 0.5p
 cloadn OUTN 0 0.5p
 
+* Each LO phase's fundamental from an ideal series tank (Q of 20 at 400 MHz), so that the carrier
+* follows the divider's phase in every run, whatever state the divider starts in
+etanki tank_i_in 0 LO_I 0 1
+ltanki tank_i_in tank_i_mid 100n
+ctanki tank_i_mid tank_i 1.5831p
+rtanki tank_i 0 12.566
+etankq tank_q_in 0 LO_Q 0 1
+ltankq tank_q_in tank_q_mid 100n
+ctankq tank_q_mid tank_q 1.5831p
+rtankq tank_q 0 12.566
+
 * Carrier on the detector axes, its sign reversed at the third comparison, plus the alternation,
 * whose sign follows the DAC outputs, which move on DCLK's falling edge
+.param carrier_ii=0 carrier_iq=0 alt_i=0 alt_q=0
 vsign sign 0 pwl(0 1 {t0+240n} 1 {t0+241n} -1)
 vsquare square 0 pulse(1 -1 {dclk_delay+5.5n} 1n 1n 9n 20n)
-bsig sig 0 V = v(sign)*({amp_i}*cos(6.283185307e8*4*time-{phi_i}) + {amp_q}*cos(6.283185307e8*4*time-{phi_q}))
-+ + v(square)*{alt}*cos(6.283185307e8*4*time-{phi_alt})
+bsig sig 0 V = v(sign)*({carrier_ii}*v(tank_i) + {carrier_iq}*v(tank_q)) + v(square)*({alt_i}*v(tank_i) + {alt_q}*v(tank_q))
 vcm cm 0 {sum_cm}
 esump sump_src cm sig 0 0.5
 esumn sumn_src cm sig 0 -0.5
@@ -132,18 +142,17 @@ meas tran q_c integ lqc from=10n to=30n > /dev/null
 meas tran q_s integ lqs from=10n to=30n > /dev/null
 let kick_ok = (on_c lt 1e98) and (on_s lt 1e98) and (i_c lt 1e98) and (i_s lt 1e98) and (q_c lt 1e98) and (q_s lt 1e98)
 
-* Carrier phase of each detector axis, from the LO fundamental at the divider output
-let theta_i = ph(i_c + j(i_s))
-let theta_q = ph(q_c + j(q_s))
-let theta_alt = ph(i_c + j(i_s) + (q_c + j(q_s))*mag(i_c + j(i_s))/mag(q_c + j(q_s)))
-let lo_quadrature_deg = (theta_q - theta_i)*180/pi
+* Quadrature of the LO phases and the fundamental's amplitude, which the tanks pass unchanged.
+* Neither depends on the divider's start state.
+let delta = ph((q_c + j(q_s))/(i_c + j(i_s)))
+let tank_amp = sqrt(i_c^2 + i_s^2)/10n
+let lo_quadrature_deg = delta*180/pi
 echo "lo_quadrature_deg = $&lo_quadrature_deg"
 set kick_ok_text = "$&kick_ok"
 set on_c_text = "$&on_c"
 set on_s_text = "$&on_s"
-set theta_i_text = "$&theta_i"
-set theta_q_text = "$&theta_q"
-set theta_alt_text = "$&theta_alt"
+set delta_text = "$&delta"
+set tank_amp_text = "$&tank_amp"
 
 * The same with the detector disabled, and its supply then
 alterparam sense_en=0
@@ -176,28 +185,31 @@ else
 end
 
 * Source that puts 0.35 mV peak on each axis at the output, +I and -Q first, then the reverse,
-* and 2.2 mV of alternation at 45 degrees between the axes
+* and 2.2 mV of alternation at 45 degrees between the axes. Each axis is a sum of the two tank
+* outputs that leads by the buffer's phase lag.
 let gain_mag = $gain_mag_text
-let gain_ph = $gain_ph_text
-let amp_i = 0.35e-3/gain_mag
-let amp_q = -0.35e-3/gain_mag
-let alt = 2.2e-3/gain_mag
-let phi_i = $theta_i_text + gain_ph
-let phi_q = $theta_q_text + gain_ph
-let phi_alt = $theta_alt_text + gain_ph
-set amp_i_text = "$&amp_i"
-set amp_q_text = "$&amp_q"
-set alt_text = "$&alt"
-set phi_i_text = "$&phi_i"
-set phi_q_text = "$&phi_q"
-set phi_alt_text = "$&phi_alt"
+let psi = $gain_ph_text
+let delta = $delta_text
+let tank_amp = $tank_amp_text
+let axis_ii = (cos(psi) - sin(psi)*cos(delta)/sin(delta))/tank_amp
+let axis_iq = (sin(psi)/sin(delta))/tank_amp
+let axis_qq = (cos(psi) + sin(psi)*cos(delta)/sin(delta))/tank_amp
+let axis_qi = -(sin(psi)/sin(delta))/tank_amp
+let amp = 0.35e-3/gain_mag
+let carrier_ii = amp*axis_ii - amp*axis_qi
+let carrier_iq = amp*axis_iq - amp*axis_qq
+let alt_amp = 2.2e-3/gain_mag/(2*abs(cos(delta/2)))
+let alt_i = alt_amp*(axis_ii + axis_qi)
+let alt_q = alt_amp*(axis_iq + axis_qq)
+set carrier_ii_text = "$&carrier_ii"
+set carrier_iq_text = "$&carrier_iq"
+set alt_i_text = "$&alt_i"
+set alt_q_text = "$&alt_q"
 alterparam sense_en=1
-alterparam amp_i = $amp_i_text
-alterparam amp_q = $amp_q_text
-alterparam alt = $alt_text
-alterparam phi_i = $phi_i_text
-alterparam phi_q = $phi_q_text
-alterparam phi_alt = $phi_alt_text
+alterparam carrier_ii = $carrier_ii_text
+alterparam carrier_iq = $carrier_iq_text
+alterparam alt_i = $alt_i_text
+alterparam alt_q = $alt_q_text
 reset
 
 * Four comparisons: (CHOP 0, CHOP 1) with +I and -Q, then with -I and +Q
