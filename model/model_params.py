@@ -140,6 +140,8 @@ def bandwidth_text():
     lines += ["", "* Blocks as iqmod_analog connects them, DCLK tied low so that the DAC latches stay transparent",
               f"xdaci {bits} 0 dac_ip dac_in vbp vbpc vdd 0 iq_dac",
               f"xdacq {bits} 0 dac_qp dac_qn vbp vbpc vdd 0 iq_dac",
+              "xtrimi 0 0 0 0 0 0 dac_ip dac_in vbp vbpc vdd 0 trim_dac",
+              "xtrimq 0 0 0 0 0 0 dac_qp dac_qn vbp vbpc vdd 0 trim_dac",
               "xbias iref vbp vbpc vbo vbn vdd 0 bias",
               "xmix lo_i lo_ib lo_q lo_qb dac_ip dac_in dac_qp dac_qn sump sumn vdd 0 mixer_core",
               "xbuf sump sumn outp outn vbo vbn vdd 0 out_buffer",
