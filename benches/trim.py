@@ -247,7 +247,8 @@ def path_figures(waves, updates):
             means.append(float(np.mean(levels)))
             if dynamic is None:
                 dynamic = offset
-                lsb, _ = model_params.tone_fit(np.roll(levels, 1), [code[index] - 63.5 for code in tone])
+                lsb, _ = model_params.tone_fit(np.roll(levels, 1), [code[index] - 63.5 for code in tone],
+                                               [code[1 - index] - 63.5 for code in tone])
         figures[path] = {"lsb": lsb, "code_step": means[1] - means[0],
                          "trim_step": (means[2] - means[0]) / TRIM_STEP, "dynamic": dynamic}
     return figures

@@ -41,14 +41,16 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TRIM_BITS = 6
 SENSE_LINES = ("sense_en", "chop", "az", "strobe")
 
-# Tone record for the dynamic offsets: the lines change 0.7 ns after DCLK rises, while the latches
-# hold, and the cells update as DCLK falls; the window is one tone period from the first update
+# Tone record for the dynamic offsets: the first code is held for 20 ns while the DAC nodes settle
+# from the operating point to the running commutators' load; then the lines change 0.7 ns after DCLK
+# rises, while the latches hold, and the cells update as DCLK falls; the window is one tone period
+# from the first update
 TONE_PERIOD = 10e-9
-TONE_DCLK_DELAY = 0.3125e-9
-TONE_LINE_DELAY = 1.0e-9
+TONE_DCLK_DELAY = 20.3125e-9
+TONE_LINE_DELAY = 21.0e-9
 TONE_EDGE = 50e-12
-TONE_STOP = 85.5e-9
-TONE_WINDOW = (5.0e-9, 85.0e-9)
+TONE_STOP = 105.5e-9
+TONE_WINDOW = (25.0e-9, 105.0e-9)
 
 # Trim codes of the operating point that gives the trim steps, against mid-scale at zero trim
 TRIM_CODES = (16, 16)
@@ -228,14 +230,20 @@ def tone_path(time, value, updates, window):
     return levels, spectrum.dynamic_offset(time, value, updates, *window)
 
 
-def tone_fit(levels, held):
-    """Loaded LSB and offset of settled levels against the codes less 63.5 that they hold."""
+def tone_fit(levels, held, other):
+    """Loaded LSB of one DAC pair from its settled levels against the codes less 63.5 that they hold.
+
+    The pair's loaded voltage also follows the other path's code through the shared sum node, so the
+    fit takes both paths' codes.
+    """
     held = np.asarray(held, dtype=float)
+    other = np.asarray(other, dtype=float)
     levels = np.asarray(levels, dtype=float)
-    lsb, offset = np.polyfit(held, levels, 1)
+    basis = np.column_stack([held, other, np.ones_like(held)])
+    (lsb, cross, offset), *_ = np.linalg.lstsq(basis, levels, rcond=None)
     if not lsb > 0:
         raise ParameterError("the settled levels do not rise with the code")
-    if np.max(np.abs(levels - lsb * held - offset)) > 0.5 * lsb:
+    if np.max(np.abs(levels - basis @ [lsb, cross, offset])) > 0.5 * lsb:
         raise ParameterError("the settled levels are not the codes they should hold")
     return float(lsb), float(offset)
 
@@ -251,7 +259,7 @@ def dynamic_parameters(waves, vdd, lsb_i, lsb_q):
     for path, lsb, index, positive, negative in (("i", lsb_i, 0, "dac_ip", "dac_in"), ("q", lsb_q, 1, "dac_qp", "dac_qn")):
         value = spectrum.difference(waves, f"xdut.{positive}", f"xdut.{negative}")
         levels, dynamic = tone_path(time, value, updates, TONE_WINDOW)
-        loaded, _ = tone_fit(levels, [code[index] - 63.5 for code in tone])
+        loaded, _ = tone_fit(levels, [code[index] - 63.5 for code in tone], [code[1 - index] - 63.5 for code in tone])
         units = units_switched([code[index] for code in tone])
         params[f"DYN_{path.upper()}"] = dynamic * (lsb / loaded) * window / units
     return params
