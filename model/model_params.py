@@ -39,6 +39,9 @@ LOADS = ("xrlp", "xrln")
 CELLS = ("u1", "u2", "u3", "u4", "u5", "u6", "u7", "b0", "b1", "b2", "b3")
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TRIM_BITS = 6
+
+# Divider outputs that drive the detector's I and Q mixers in iqmod_analog
+DETECTOR_LO = ("lo_qb", "lo_i")
 SENSE_LINES = ("sense_en", "chop", "az", "strobe")
 
 # Tone record for the dynamic offsets: the first code is held for 20 ns while the DAC nodes settle
@@ -267,8 +270,8 @@ def dynamic_parameters(waves, vdd, lsb_i, lsb_q):
 
 def control_text(tone=False, vdd=1.8):
     """R_L and cell currents at each operating point, and one transient for each set of codes."""
-    saves = " ".join([f"v(xdut.{node})" for node in DAC_NODES] + ["v(xdut.sump)", "v(xdut.sumn)", "v(outp)", "v(outn)",
-                                                                  "v(xdut.lo_i)", "v(xdut.lo_q)"])
+    saves = " ".join([f"v(xdut.{node})" for node in DAC_NODES] + ["v(xdut.sump)", "v(xdut.sumn)", "v(outp)", "v(outn)"]
+                     + [f"v(xdut.{lo})" for lo in DETECTOR_LO])
     lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", ""]
 
     # Read each R_L at the operating point; a resistor's current is not kept up to date in a transient
@@ -341,13 +344,14 @@ def record_figures(waves, start=SETTLE_S, stop=STOP_S):
 
 def circuit_detector(records, vdd, start=SETTLE_S, stop=STOP_S):
     """Detector pair of the transistors for a carrier of the I path: the output difference between the
-    I codes at both ends, times the divider's own LO squares, as two passive mixers take it."""
+    I codes at both ends, times the squares of the divider outputs that drive the detector's mixers,
+    as the two passive mixers take it."""
     pairs = []
     for waves in records:
         time = spectrum.column(waves, next(iter(waves)))
         grid, output = spectrum.resample(time, spectrum.difference(waves, "outp", "outn"), start, stop)
         squares = [np.where(spectrum.resample(time, spectrum.column(waves, f"v(xdut.{lo})"), start, stop)[1] > vdd / 2,
-                            1.0, -1.0) for lo in ("lo_i", "lo_q")]
+                            1.0, -1.0) for lo in DETECTOR_LO]
         pairs.append(complex(np.mean(output * squares[0]), np.mean(output * squares[1])))
     return pairs[0] - pairs[1]
 

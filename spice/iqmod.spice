@@ -86,8 +86,10 @@ xmix LO_I LO_IB LO_Q LO_QB DAC_IP DAC_IN DAC_QP DAC_QN SUMP SUMN VDD VSS mixer_c
 * Output buffer
 xbuf SUMP SUMN OUTP OUTN VBO VBN VDD VSS out_buffer
 
-* Carrier detector on the output, on the divider's LO phases
-xsense OUTP OUTN LO_I LO_IB LO_Q LO_QB SENSE_EN CHOP AZ STROBE DEC_I DEC_Q VBN VDD VSS carrier_sense
+* Carrier detector on the output. It takes the divider's phases a quarter LO period later than the
+* commutators, because the LO drivers, the sum pole and the buffer lag the output by about 90 degrees:
+* its I mixer runs on LO_QB and its Q mixer on LO_I, so each decision follows its own trim.
+xsense OUTP OUTN LO_QB LO_Q LO_I LO_IB SENSE_EN CHOP AZ STROBE DEC_I DEC_Q VBN VDD VSS carrier_sense
 
 * Wire loads between blocks
 CWDIP DAC_IP VSS 10f

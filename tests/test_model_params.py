@@ -169,10 +169,10 @@ def test_circuit_detector_reads_the_carrier_phase_against_the_lo():
     for sign in (1, -1):
         output = sign * 0.01 * np.cos(2 * math.pi * LO * time + 0.5)
         records.append({"time": time, "v(outp)": 1.0 + output / 2, "v(outn)": 1.0 - output / 2,
-                        "v(xdut.lo_i)": lo_i, "v(xdut.lo_q)": lo_q})
+                        f"v(xdut.{model_params.DETECTOR_LO[0]})": lo_i, f"v(xdut.{model_params.DETECTOR_LO[1]})": lo_q})
     pair = model_params.circuit_detector(records, vdd)
     assert cmath.phase(pair) == pytest.approx(0.5, abs=0.01)
     assert abs(pair) == pytest.approx(2 / math.pi * 0.02, rel=0.01)
-    del records[0]["v(xdut.lo_q)"]
+    del records[0][f"v(xdut.{model_params.DETECTOR_LO[1]})"]
     with pytest.raises(spectrum.MeasureError):
         model_params.circuit_detector(records, vdd)
