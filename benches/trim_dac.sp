@@ -177,6 +177,13 @@ let trim_range_pos_lsb = (vtrim[63] - vtrim[32])/lsb
 let trim_range_neg_lsb = (vtrim[32] - vtrim[0])/lsb
 let trim_min_step_ratio = vecmin(steps)/trim_lsb
 let trim_max_step_ratio = vecmax(steps)/trim_lsb
+
+* Take the two steps where bit 4's source replaces those of bits 0 to 3 (-17 to -16, 15 to 16)
+let major = vector(2)
+let major[0] = steps[15]
+let major[1] = steps[47]
+let trim_major_step_ratio = vecmin(major)/trim_lsb
+
 let trim_zero_na = izero*1e9
 let trim_supply_ua = ((idd_neg gt idd_pos)*idd_neg + (idd_neg le idd_pos)*idd_pos)*1e6
 let trim_idle_na = idd_zero*1e9
@@ -192,6 +199,7 @@ else
   echo "trim_range_neg_lsb = $&trim_range_neg_lsb"
   echo "trim_min_step_ratio = $&trim_min_step_ratio"
   echo "trim_max_step_ratio = $&trim_max_step_ratio"
+  echo "trim_major_step_ratio = $&trim_major_step_ratio"
   echo "trim_zero_na = $&trim_zero_na"
   echo "trim_supply_ua = $&trim_supply_ua"
   echo "trim_idle_na = $&trim_idle_na"
