@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 LEAVES := quad_divider lo_driver iq_dac switch_quad out_buffer bias trim_dac carrier_sense
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
-LOGIC := build/logic/iqmod_logic.spice build/logic/iqmod_logic.v
+LOGIC := build/logic/iqmod_logic.spice build/logic/iqmod_calibration.spice build/logic/iqmod_logic.v
 CONFIG := signoff/iqmod.toml
 
 # Simulations at once in the design attempts and the crossed DCLK sweep
@@ -42,6 +42,9 @@ build/logic/iqmod_logic.json build/logic/iqmod_logic.v &: rtl/iqmod_logic.sv scr
 
 build/logic/iqmod_logic.spice: build/logic/iqmod_logic.json scripts/logic_spice.py
 	$(PYTHON) scripts/logic_spice.py $< $(HD)/spice/sky130_fd_sc_hd.spice iqmod_logic $@
+
+build/logic/iqmod_calibration.spice: build/logic/iqmod_logic.json scripts/logic_spice.py
+	$(PYTHON) scripts/logic_spice.py $< $(HD)/spice/sky130_fd_sc_hd.spice iqmod_calibration $@
 
 benches/tone.inc: benches/codes.py
 	$(PYTHON) benches/codes.py $@

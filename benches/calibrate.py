@@ -17,6 +17,8 @@ import model_params  # noqa: E402
 import spectrum  # noqa: E402
 import trim  # noqa: E402
 
+CALIBRATION = os.path.join(ROOT, "build", "logic", "iqmod_calibration.spice")
+
 # CAL rises between DCLK edges once reset is over; the tone plays at the pins throughout and the
 # logic takes it again from CAL_DONE
 CAL_NS = 20.0
@@ -37,6 +39,10 @@ def calibration_text(header, netlist, vdd, delay_ns, stop_ns):
             line = "* Codes of the tone\n" + codes.segment_sources([(0, 0.0, 0.0, 0, 0)], stop_ns, vdd, delay_ns,
                                                                  trims=False)
             found.add("tone")
+        elif line.startswith(".include spice/iqmod_calibration_idle.spice"):
+            # The calibration acts here, so its own gate netlist replaces the one at rest
+            line = f".include {CALIBRATION}"
+            found.add("calibration")
         elif line.startswith(".include "):
             line = f".include {os.path.join(ROOT, line.split()[1])}"
         elif line.startswith("vcal "):
@@ -48,14 +54,14 @@ def calibration_text(header, netlist, vdd, delay_ns, stop_ns):
             found.add("control")
             break
         lines.append(line)
-    missing = {"tone", "cal", "control"} - found
+    missing = {"tone", "cal", "calibration", "control"} - found
     if missing:
         raise spectrum.MeasureError(f"ssb template lacks its {', '.join(sorted(missing))} line")
     saves = " ".join(SAVES)
     lines += [f".save {saves}", ".control", "set wr_singlescale", "set wr_vecnames",
               f"tran 20p {stop_ns:g}n", f"wrdata calibration.dat {saves}", "quit", ".endc", ".end"]
     title = "* calibrate: one calibration on transistors, from CAL to CAL_DONE"
-    return "\n".join([title, header, netlist, trim.kit_cells()] + lines) + "\n"
+    return "\n".join([title, header, netlist, trim.kit_cells((trim.LOGIC, CALIBRATION))] + lines) + "\n"
 
 
 def circuit_result(waves, vdd):

@@ -1,5 +1,6 @@
 * ssb: whole modulator, full-scale 12.5 MHz tone from the operating point
 .include build/logic/iqmod_logic.spice
+.include spice/iqmod_calibration_idle.spice
 .include spice/iqmod.spice
 .include benches/tone.inc
 

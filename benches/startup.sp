@@ -1,5 +1,6 @@
 * startup: whole modulator from a 5 ns supply ramp, clocks and tone running
 .include build/logic/iqmod_logic.spice
+.include spice/iqmod_calibration_idle.spice
 .include spice/iqmod.spice
 .include benches/tone.inc
 

@@ -20,6 +20,7 @@ import spectrum  # noqa: E402
 TEMPLATE = os.path.join(ROOT, "benches", "ssb.sp")
 TOP = os.path.join(ROOT, "spice", "iqmod.spice")
 LOGIC = os.path.join(ROOT, "build", "logic", "iqmod_logic.spice")
+IDLE = os.path.join(ROOT, "spice", "iqmod_calibration_idle.spice")
 KIT_CELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.ref", "sky130_fd_sc_hd",
                          "spice", "sky130_fd_sc_hd.spice")
 DAC_SAVES = tuple(f"v({node})" for node in spectrum.DAC_NODES)
@@ -73,10 +74,13 @@ def solve(carrier_zero, carrier_step):
     return wanted.real, wanted.imag
 
 
-def kit_cells():
-    """Subcircuits of the kit cells that the gate netlist uses; a command bench gets only its own cells."""
-    with open(LOGIC) as handle:
-        used = {word for line in handle if line.startswith("x") for word in line.split()[-1:]}
+def kit_cells(logic=(LOGIC, IDLE)):
+    """Subcircuits of the kit cells that the logic's netlists use; a command bench gets only its own cells."""
+    used = set()
+    for path in logic:
+        with open(path) as handle:
+            used |= {word for line in handle if line.startswith("x") for word in line.split()[-1:]
+                     if word.startswith("sky130_fd_sc_hd__")}
     blocks, keep = [], False
     with open(KIT_CELLS) as handle:
         for line in handle:

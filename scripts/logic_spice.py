@@ -26,6 +26,17 @@ def node_name(name):
     return re.sub(r"\[(\d+)\]", r"\1", name).replace(".", "_")
 
 
+def submodule_nodes(netlist, cell, names):
+    """Nodes of an instance of another module of the netlist, in that module's port order."""
+    nodes = []
+    for port, description in netlist["modules"][cell["type"]]["ports"].items():
+        bits = cell["connections"].get(port)
+        if not bits or len(bits) != len(description["bits"]) or not all(isinstance(bit, int) for bit in bits):
+            raise SystemExit(f"{cell['type']} port {port} is not connected bit for bit")
+        nodes += [names[bit] for bit in bits]
+    return nodes + ["VDD", "VSS"]
+
+
 def convert(netlist, spice_path, top):
     module = netlist["modules"][top]
 
@@ -44,10 +55,16 @@ def convert(netlist, spice_path, top):
             names[bit] = port_nodes[-1]
 
     cells = module["cells"]
-    order = kit_ports(spice_path, {cell["type"] for cell in cells.values()})
+    # Kit cells come into the netlist as blackbox modules; other modules are the design's own
+    submodules = {cell["type"] for cell in cells.values() if cell["type"] in netlist["modules"]
+                  and not int(netlist["modules"][cell["type"]].get("attributes", {}).get("blackbox", "0"), 2)}
+    order = kit_ports(spice_path, {cell["type"] for cell in cells.values()} - submodules)
 
     lines = [f".subckt {top} " + " ".join(port_nodes + ["VDD", "VSS"])]
     for index, (_, cell) in enumerate(sorted(cells.items())):
+        if cell["type"] in submodules:
+            lines.append(f"xg{index} " + " ".join(submodule_nodes(netlist, cell, names)) + f" {cell['type']}")
+            continue
         nodes = []
         for pin in order[cell["type"]]:
             if pin in POWER:
