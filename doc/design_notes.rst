@@ -430,3 +430,52 @@ Dynamic offset window holds part of the LO ripple
    1.6 LO periods, so part of the 400 MHz ripple on the DAC nodes stays in it. At tt the I pair reads
    -0.13 mV with 4 ns and within ±0.02 mV with a window of one or two whole LO periods. The row keeps the
    4 ns window, which reads on the high side.
+
+Carrier calibration
+-------------------
+
+Trim DAC leakage at code zero
+   With both switches of an off unit open, its cascode drain rose to VDD and every pfet_01v8_lvt switch
+   sat at V_GS = 0. At ff_hot the switches leaked 1.5 µA into the DAC nodes against the 10 nA row. The
+   switches are regular-threshold 0.65/0.35 devices, which leak 0.05 nA there.
+
+Trim DAC as a third of every whole-circuit run
+   The first trim_dac built each 0.5 µA unit from seven pfet_01v8 1.6/1.2 in series, 358 devices a
+   cell, with isolated nodes in every off group. An ssb record at tt over 30 ns took 436 CPU seconds
+   with both cells and 282 without them. Each binary group is now one source device of 2^k fingers,
+   1.6/8.2, with one cascode, 78 devices a cell, and an off group's nodes rest at VDD through their
+   own channels. The two cells now add 2.3% to the record. The unit tracks 1/8 of the main unit
+   within 3.4% over the corners.
+
+Calibration logic in every whole-circuit deck
+   The calibration added 139 cells and 31 flops to iqmod_logic, and the setup of every whole-circuit
+   record grew from about 50 to about 200 CPU seconds before the first time step. Synthesis now keeps
+   iqmod_calibration as a module of its own. The decks in which no calibration runs hold it at its
+   reset state with the kit's tie cells and its three clock gates on DCLK with their enables low, and
+   the calibrate bench simulates its gate netlist. The ssb record at tt over 30 ns went from 262 to 95
+   CPU seconds (63 before the calibration).
+
+Detector a quarter period behind the trims
+   The detector first took LO_I and LO_Q for its I and Q mixers. The parameter deck at tt put the
+   detector's axes 69° past the model's own, about 91° from the trim axes in all, because the LO
+   drivers, the sum pole and the buffer together lag the output by about a quarter LO period. The
+   model's sign-sign search then moved the trims the wrong way, and the calibrated carrier at tt read
+   -46.7 dBc against -56.6 dBc before it. The detector's I mixer now runs on LO_QB and its Q mixer on
+   LO_I.
+
+Dynamic offset read before the DAC nodes settled
+   The parameter deck's tone record first started its code sequence at once. The DAC nodes were still
+   settling from the operating point, with the commutators static, to the load of the running
+   commutators, so the first settled level was about 4 mV low and the I pair read +0.13 mV of dynamic
+   offset against -0.10 mV in the ssb record. The record now holds the first code for 20 ns before the
+   sequence starts.
+
+Loaded DAC levels follow the other path
+   The fit of settled DAC levels against the tone's codes failed its residual check: two slots with
+   the same I code read 0.19 and 0.14 V. Each pair's loaded voltage also follows the other path's code
+   through the shared sum node, so the fit takes both paths' codes.
+
+Logic state from the operating point
+   The calibration's state flops would take whatever state the operating point leaves, so a plain
+   record could start a calibration on its own. The ssb template now holds RST_N low through the
+   operating point and releases it 250 ps before the first DCLK edge.
