@@ -324,20 +324,28 @@ calibration is not built yet, so its findings stay open except where this releas
      - A loop that nulls the static carrier leaves the carrier that the transitions add, -42.0 to
        -44.7 dBc at ss_cold.
      - Serious
-     - The cure of X1 first, with its dynamic-offset rows. The model's dynamic offset is open, in a later
-       issue.
-     - Rows dac_dynamic_offset_i and dac_dynamic_offset_q. The calibration check on transistors is open,
-       in a later issue.
+     - The cure of X1 first, with its dynamic-offset rows. The model carries a dynamic offset per
+       switched DAC unit for each path (DYN_I, DYN_Q), taken from a tone record of the same chip: the
+       parameter deck's own record in the ``evm`` and ``model`` benches, and the whole circuit's record
+       in the ``trim`` bench. The calibration's zero pattern then carries its own share of it.
+     - Rows dac_dynamic_offset_i and dac_dynamic_offset_q, cal_residual_model (``evm``, 8 samples at
+       every corner) and cal_residual (``trim``, the model's trims on transistors, 2 samples at every
+       corner).
    * - Y2
      - The parameter run and the transistor check of a calibration would simulate different chips.
      - Serious
-     - Open, in a later issue.
-     - Open, in a later issue.
+     - The ``trim`` bench takes the carrier, the trim steps and the dynamic offsets, runs the model's
+       calibration on them and checks its trims, all in one ngspice session of one whole-circuit deck,
+       whose trim lines the bench drives. The bench fails when the check record's untrimmed carrier
+       is more than 0.03 LSB from the parameter record's.
+     - Row cal_residual and the bench's own agreement check (cal_agreement_lsb).
    * - Y3
      - Taking eight trim steps off code 64 rests on the trim step's ratio to the LSB.
      - Serious
-     - Open, in a later issue.
-     - Open, in a later issue.
+     - The logic alternates codes 63 and 64 on every DCLK during a calibration, and each decision spans
+       whole pairs. trim_dac's range is at least 1.25 LSB each way at its smallest step.
+     - Rows trim_step, trim_range_positive, trim_range_negative, trim_monotonic and the calibration
+       rows; the logic bench checks the 63/64 pattern.
    * - Y4
      - The crossed rows could not reach a release, because they lived only in a recorded sweep.
      - Serious
@@ -349,5 +357,6 @@ calibration is not built yet, so its findings stay open except where this releas
    * - Y5
      - A transistor check of the calibration at 8 samples a corner takes CI past 30 minutes.
      - Minor
-     - Open, in a later issue.
-     - Open, in a later issue.
+     - The transistor check runs at 2 samples a corner inside the ``trim`` bench's session, the model
+       alone at 8. The whole run still exceeds the 30-minute aim (see Run cost).
+     - The run-cost table and CI's own time.

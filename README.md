@@ -12,11 +12,13 @@ amplifier, so the conversion gain is set by resistor ratios and the LO waveform.
 
 ```
  I[6:0] ─┐                 ┌─ iq_dac (I) ── DAC_IP/IN ─┐
- Q[6:0] ─┤ iqmod_logic ────┤                           ├─ mixer_core ── SUMP/SUMN ── out_buffer ── OUTP/OUTN
- DCLK  ──┘  (decoder,      └─ iq_dac (Q) ── DAC_QP/QN ─┘   (drawn: lo_driver ×4,                    (0.5 pF each)
-             22 flops)                                       switch_quad)
- CLK/CLKB ── quad_divider ── LO_I, LO_IB, LO_Q, LO_QB ──────────┘
- IREF ────── bias ── VBP, VBPC (DACs), VBO, VBN (buffer)
+ Q[6:0] ─┤ iqmod_logic ────┤  + trim_dac               ├─ mixer_core ── SUMP/SUMN ── out_buffer ──┬── OUTP/OUTN
+ DCLK  ──┤  (decoder,      └─ iq_dac (Q) ── DAC_QP/QN ─┘   (drawn: lo_driver ×4,                   │   (0.5 pF each)
+ SB    ──┤   registers,        + trim_dac                    switch_quad)                           │
+ CAL   ──┤   calibration) ◄── DEC_I, DEC_Q ─────────────────────────────────────── carrier_sense ◄──┘
+CAL_DONE ◄┘
+ CLK/CLKB ── quad_divider ── LO_I, LO_IB, LO_Q, LO_QB ── mixer_core, carrier_sense
+ IREF ────── bias ── VBP, VBPC (DACs, trim DACs), VBO, VBN (buffer, detector)
 ```
 
 ## Results
@@ -147,8 +149,11 @@ does not carry `out_of_reach`.
 | VDD, VSS | supply | 1.62 to 1.98 V |
 | CLK, CLKB | input | complementary 800 MHz CMOS clock, 50 ± 0.25% duty cycle at the crossing |
 | DCLK | input | 100 MHz DAC clock, codes are taken on its rising edge and the DAC outputs change on its falling edge |
-| RST_N | input | resets the switch registers to mid-scale (64) |
+| RST_N | input | resets the switch registers to mid-scale (64), both trims to zero and CAL_DONE to low |
 | I0 to I6, Q0 to Q6 | input | offset-binary codes, c(t) = (2·code - 127)/127 of full scale |
+| CAL | input | a rising edge, taken on DCLK, starts a carrier calibration; the pins' codes are ignored until CAL_DONE |
+| CAL_DONE | output | high once the trim is found, low from a CAL edge or reset until then |
+| SB | input | sideband select: 0 puts the wanted sideband above the carrier, 1 below it (the logic takes 127 - code for Q) |
 | IREF | input | 20 µA into the pin |
 | OUTP, OUTN | output | differential single-sideband output, 0.5 pF per side |
 
@@ -158,11 +163,11 @@ The output is Re{(I + jQ)·e^(jωt)}, so I = cos and Q = sin put the wanted side
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | leaf cells: quad_divider, lo_driver, iq_dac, switch_quad, out_buffer, bias |
-| `spice/` | hand-written levels above them: mixer_core and the top, iqmod |
+| `xschem/` | leaf cells: quad_divider, lo_driver, iq_dac, switch_quad, out_buffer, bias, trim_dac, carrier_sense |
+| `spice/` | hand-written levels above them: mixer_core and the top, iqmod, and the calibration logic at rest for the decks in which no calibration runs |
 | `layout/` | the Magic script that draws mixer_core |
-| `rtl/`, `tb/` | iqmod_logic in SystemVerilog, its self-checking Icarus testbench and the model's stimulus testbench |
-| `model/` | the real-number SystemVerilog model of the modulator |
+| `rtl/`, `tb/` | iqmod_logic with its calibration in SystemVerilog, its self-checking Icarus testbench and the model's stimulus testbench |
+| `model/` | the real-number SystemVerilog model of the modulator, its parameter extraction and its runner |
 | `flow/` | the configuration and constraints of the logic's OpenROAD flow |
 | `benches/` | ngspice decks and the measurement scripts that read their waveforms |
 | `signoff/` | the sign-off configurations (iqmod, mixer_core, crossed), the locked limits and the pending list |
