@@ -18,7 +18,8 @@ and a bootstrapped source follower drives the load.
    IREF ────── bias ── VBP, VBPC (DACs), VBO, VBN (buffer)
 
 The output is Re{(I + jQ)·e^(jωt)} with ω = 2π·400 MHz, so codes that follow I = cos and Q = sin of a
-baseband tone put the wanted sideband above the carrier. To move it below, you negate Q.
+baseband tone put the wanted sideband above the carrier. To move it below, you set SB, and the logic
+takes 127 - code for Q, an exact negation about 63.5.
 
 Every figure below names the run that made it and whether it comes from the extracted layout of
 mixer_core (the other analog blocks as schematics and the logic as the kit's standard cells), from
@@ -48,7 +49,18 @@ Ports
        falling edge.
    * - RST_N
      - input
-     - Asynchronous reset, active low. Sets the switch registers to mid-scale (code 64).
+     - Asynchronous reset, active low. Sets the switch registers to mid-scale (code 64), both trims to
+       zero and CAL_DONE low.
+   * - CAL
+     - input
+     - A rising edge, taken on DCLK, starts a carrier calibration. The pins' codes are ignored until
+       CAL_DONE.
+   * - CAL_DONE
+     - output
+     - High once the trim is found, low from a CAL edge or reset until then
+   * - SB
+     - input
+     - Sideband select. 0 puts the wanted sideband above the carrier, 1 below it.
    * - I0 to I6, Q0 to Q6
      - input
      - Offset-binary codes. c(t) = (2·code - 127)/127 of full scale, so zero is 63.5.
@@ -340,6 +352,38 @@ transistor figures for carrier leakage under mismatch. The model updates its DAC
 move, while the transistors' DAC cells switch on DCLK's falling edge, half a DCLK period later, which
 delays the output but changes no figure above.
 
+Carrier calibration
+-------------------
+
+A start-up calibration nulls the carrier that the DAC offsets, the commutators and the code transitions
+leave. You start it with a rising edge on CAL, and CAL_DONE rises when the trims are found. Each DAC has
+a 6-bit trim DAC (trim_dac) that steers a trim current into its positive or negative node, biased from
+the DAC's own VBP and VBPC so that its step tracks the LSB. One trim step is LSB/16, and the range is
+-32 to +31 steps. A carrier detector (carrier_sense) takes OUTP and OUTN through two passive mixers on
+the divider's LO phases, a quarter period later than the commutators' phases so that its axes follow
+the trims, into RC filters and two auto-zeroed comparators that integrate over exactly two DCLK periods.
+
+The sequence is as follows:
+
+1. CAL passes two synchronizer flops on DCLK, and its rising edge starts the calibration on the third
+   DCLK rising edge. CAL_DONE falls and both trims return to zero. From the next DCLK period both paths
+   take codes 63 and 64 alternating on every DCLK, whose mean is exactly 63.5, and the pins' codes and
+   SB are ignored.
+2. Sixteen decisions follow. A decision is two comparisons of 12 DCLK periods, the detector's input
+   swapped by CHOP in the second, so that the mixers' own offsets cancel. Eight periods let the filters
+   settle while the comparators store their offset, two periods are integrated, one strobes the
+   comparators and one resets them. When the two comparisons of an axis disagree, the trim of that axis
+   moves against the carrier by the decision's step (6, 4, 4, 3, 2, 2, then ten of 1). When they agree,
+   the carrier is inside the detector's resolution and the trim holds.
+3. CAL_DONE rises 387 DCLK periods (3.87 µs at 100 MHz) after the CAL edge is taken, and the pins'
+   codes pass again from the next DCLK rising edge. The trims hold until the next calibration or reset.
+
+A CAL edge during a calibration restarts it. RST_N clears both trims and CAL_DONE. CAL held high through
+reset counts as a rising edge when reset ends. The detector draws no current outside a calibration and
+loads each output by at most 10 fF.
+
+CALIB_RESULTS
+
 Reset and clocks
 ----------------
 
@@ -363,16 +407,21 @@ Logic
 -----
 
 iqmod_logic decodes the three MSBs of each code to seven unary lines and registers them with the four
-binary lines on DCLK, 22 flops in all. The stock OpenROAD flow places and routes it on sky130_fd_sc_hd
-in a 60 µm by 60 µm die (106 cells without fill), with a 10 ns clock on DCLK, the slow
-(ss, 100 °C, 1.60 V) and fast (ff, -40 °C, 1.95 V) Liberty corners and a 5% derate. Setup slack is
-1.757 ns at the slow corner, hold slack 0.411 ns at the fast corner, and detailed routing ends with no
-violation. The switch lines reach the DACs 1.49 to 2.14 ns after DCLK at the slow corner, because the
-flops that reset to 1 are slower set-type cells. Each DAC cell holds its line in a latch that is
-transparent while DCLK is low, so every cell switches on DCLK's falling edge, 5 ns after the codes are
-taken, whatever flop drives it. This aligns the switch edges, which would otherwise leave a carrier
-that depends on the signal. The latches close 89 ps before the first line moves at ff_hot, so the DCLK
-route to the DACs must not lag the logic's clock by more than that.
+binary lines on DCLK, 22 flops in all, after SB's inversion of Q and the calibration's 63/64 override.
+iqmod_calibration, a module of its own behind three clock gates, holds the calibration's sequence,
+decisions and trims, and the synchronizer of CAL sits beside the registers. The whole logic is 202
+cells with 53 flops. The stock OpenROAD flow places and routes it on sky130_fd_sc_hd in an 85 µm by
+85 µm die, with a 10 ns clock on DCLK, the slow (ss, 100 °C, 1.60 V) and fast (ff, -40 °C, 1.95 V)
+Liberty corners and a 5% derate. Setup slack is 0.422 ns at the slow corner (a calibration flop to
+SENSE_EN), hold slack 0.113 ns, and detailed routing ends with no violation (``logic_flow`` bench).
+Each DAC cell holds its line in a latch that is transparent while DCLK is low, so every cell switches
+on DCLK's falling edge, 5 ns after the codes are taken, whatever flop drives it. This aligns the switch
+edges, which would otherwise leave a carrier that depends on the signal.
+
+The whole-circuit benches simulate iqmod_logic as the kit's transistors. In the decks in which no
+calibration runs, iqmod_calibration is held at its reset state by the kit's tie cells, with its three
+clock gates on DCLK and their enables low, because its flops never see a clock there. The calibrate
+bench simulates its whole gate netlist.
 
 The logic testbench walks every code through the decoder on the RTL and on the gate netlist, then
 drives the model from iqmod_logic with the full-scale tone. It checks that the wanted sideband lies on
