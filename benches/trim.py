@@ -27,18 +27,19 @@ DAC_SAVES = tuple(f"v({node})" for node in spectrum.DAC_NODES)
 SAVES = ("v(outp)", "v(outn)", "v(dclk)") + DAC_SAVES
 
 # Response record: the tone; the I codes one LSB up from sample 10, which the registers take at
-# 100.3 ns and the DAC cells at 105.3 ns; from sample 19 the codes back at the tone and both trims
-# TRIM_STEP codes up. At tt the carrier is within 0.1% of its new value 5 ns after a step.
+# 100.3 ns and the DAC cells at 105.3 ns; from sample 19 the Q codes one LSB up in their place. At
+# tt the carrier is within 0.1% of its new value 5 ns after a step. The trims stay at zero: a trim
+# change moves every DAC unit's bias for about 100 ns, so a trim is only ever set from the operating
+# point of a record.
 STEP_SAMPLE = 10
-TRIM_SAMPLE = 19
-TRIM_STEP = 16
+Q_STEP_SAMPLE = 19
 RESPONSE_STOP_NS = 280
 RESPONSE_WINDOWS = ((20e-9, 100e-9), (110e-9, 190e-9), (200e-9, 280e-9))
 
-# Check record: the tone shifted by the stretch row's offsets, then from sample 10 the tone with the
-# calibration's trims
-CHECK_STOP_NS = 190
-CHECK_WINDOWS = ((20e-9, 100e-9), (110e-9, 190e-9))
+# Check records, each from its own operating point: the tone shifted by the stretch row's offsets, and
+# the tone with the calibration's trims
+CHECK_STOP_NS = 100
+CHECK_WINDOW = (20e-9, 100e-9)
 
 # The model's calibration runs with the detector's residual offset at the carrier_sense row's
 # decision level, the widest dead zone that the detector's row allows
@@ -177,7 +178,7 @@ def session_text(header, netlist, vdd, delay_ns, check=True):
         template = handle.read().splitlines()
     with open(TOP) as handle:
         top = pins_top(handle.read())
-    response = [(0, 0.0, 0.0, 0, 0), (STEP_SAMPLE, 1.0, 0.0, 0, 0), (TRIM_SAMPLE, 0.0, 0.0, TRIM_STEP, TRIM_STEP)]
+    response = [(0, 0.0, 0.0, 0, 0), (STEP_SAMPLE, 1.0, 0.0, 0, 0), (Q_STEP_SAMPLE, 0.0, 1.0, 0, 0)]
     lines, found = [], set()
     for line in template[1:]:
         if line.startswith(".include benches/tone.inc"):
@@ -206,7 +207,7 @@ def session_text(header, netlist, vdd, delay_ns, check=True):
     lines += [".control", "set wr_singlescale", "set wr_vecnames",
               f"tran 20p {RESPONSE_STOP_NS}n", f"wrdata response.dat {saves}", f"shell {plan}"]
     if check:
-        lines += ["source plan.ctl", f"tran 20p {CHECK_STOP_NS}n", f"wrdata check.dat {saves}"]
+        lines.append("source plan.ctl")
     lines += ["quit", ".endc", ".end"]
     title = "* trim: code offsets and the calibration's trims on one chip"
     return "\n".join([title, header, netlist, kit_cells(), top] + lines) + "\n"
@@ -238,7 +239,8 @@ def real_pair(value, first, second):
 
 
 def path_figures(waves, updates):
-    """Loaded LSB, trim step, code step and dynamic offset of each DAC pair, in loaded volts."""
+    """Loaded LSB, mean level, the moves of the I and Q code steps and the dynamic offset of each DAC
+    pair, in loaded volts."""
     time = spectrum.column(waves, "time")
     tone = codes.tone_codes()
     figures = {}
@@ -253,14 +255,14 @@ def path_figures(waves, updates):
                 dynamic = offset
                 lsb, _ = model_params.tone_fit(np.roll(levels, 1), [code[index] - 63.5 for code in tone],
                                                [code[1 - index] - 63.5 for code in tone])
-        figures[path] = {"lsb": lsb, "code_step": means[1] - means[0],
-                         "trim_step": (means[2] - means[0]) / TRIM_STEP, "dynamic": dynamic}
+        figures[path] = {"lsb": lsb, "mean": means[0], "i_step": means[1] - means[0],
+                         "q_step": means[2] - means[0], "dynamic": dynamic}
     return figures
 
 
 def chip_parameters(base, paths, carrier, gain_i, gain_q):
-    """The model's parameters for this chip: poles, path gains and detector from the parameter run,
-    and the offsets, trim steps and dynamic offsets of the whole circuit's own record.
+    """The model's parameters for this chip: poles, path gains, trim steps and detector from the
+    parameter run, and the offsets and dynamic offsets of the whole circuit's own record.
 
     The carrier with the tone is split along the two path responses into equivalent offsets at the
     DAC nodes, so the carrier phasor of the model is zero and its offsets carry the whole carrier.
@@ -273,11 +275,19 @@ def chip_parameters(base, paths, carrier, gain_i, gain_q):
         name = path.upper()
         ratio = base[f"V_LSB_{name}"] / paths[path]["lsb"]
         units = model_params.units_switched([code[index] for code in tone]) * window / (len(tone) * codes.PERIOD_NS * 1e-9)
-        params[f"TRIM_{name}"] = paths[path]["trim_step"] * ratio
         params[f"DYN_{name}"] = paths[path]["dynamic"] * ratio * window / units
         params[f"V_OS_{name}"] = (equivalent - paths[path]["dynamic"]) * ratio
     params["CARRIER_RE"] = params["CARRIER_IM"] = 0.0
     return params
+
+
+def path_gains(change_i, change_q, paths):
+    """Carrier per loaded DAC volt of each path, from the carrier changes of the I and Q code steps."""
+    matrix = np.array([[paths["i"]["i_step"], paths["q"]["i_step"]], [paths["i"]["q_step"], paths["q"]["q_step"]]])
+    if abs(np.linalg.det(matrix)) < 1e-3 * abs(matrix[0, 0] * matrix[1, 1]):
+        raise spectrum.MeasureError("the code steps do not move the two DAC pairs apart")
+    gains = np.linalg.solve(matrix.astype(complex), np.array([change_i, change_q]))
+    return complex(gains[0]), complex(gains[1])
 
 
 def plan(workdir):
@@ -287,12 +297,12 @@ def plan(workdir):
     output = spectrum.difference(waves, "outp", "outn")
     level = float(os.environ["SIGNOFF_VDD"]) / 2
     updates = spectrum.crossings(time, spectrum.column(waves, "v(dclk)"), level, rising=False)
-    (zero, wanted), (step, _), (trimmed, _) = window_phasors(time, output, RESPONSE_WINDOWS)
+    (zero, wanted), (step, _), (step_q, _) = window_phasors(time, output, RESPONSE_WINDOWS)
     paths = path_figures(waves, updates)
 
-    # Path responses: I from the code step, Q from the trim step of both paths
-    gain_i = (step - zero) / paths["i"]["code_step"]
-    gain_q = (trimmed - zero - gain_i * TRIM_STEP * paths["i"]["trim_step"]) / (TRIM_STEP * paths["q"]["trim_step"])
+    # Path responses per loaded DAC volt: each code step also moves the other pair a little through
+    # the shared sum node, so both steps are solved together
+    gain_i, gain_q = path_gains(step - zero, step_q - zero, paths)
 
     # Stretch row: code offsets at the pins
     target_i, target_q = solve(zero, step)
@@ -306,7 +316,7 @@ def plan(workdir):
                                               os.path.join(workdir, "calibration"))
     return {
         "zero": [zero.real, zero.imag], "wanted": [wanted.real, wanted.imag],
-        "step": [step.real, step.imag], "trimmed": [trimmed.real, trimmed.imag],
+        "step": [step.real, step.imag], "step_q": [step_q.real, step_q.imag],
         "gain_i": [gain_i.real, gain_i.imag], "gain_q": [gain_q.real, gain_q.imag],
         "paths": paths, "shift_i": shift_i, "shift_q": shift_q,
         "trim_i": result.trim_i, "trim_q": result.trim_q, "periods": result.periods,
@@ -317,20 +327,36 @@ def plan(workdir):
 def write_plan(workdir, figures, vdd, delay_ns):
     with open(os.path.join(workdir, "plan.json"), "w") as handle:
         json.dump(figures, handle, indent=1)
-    check = [(0, figures["shift_i"], figures["shift_q"], 0, 0), (STEP_SAMPLE, 0.0, 0.0, figures["trim_i"], figures["trim_q"])]
+    saves = " ".join(SAVES)
     with open(os.path.join(workdir, "plan.ctl"), "w") as handle:
         handle.write("*ng_script\n")
-        handle.write(codes.segment_alters(check, CHECK_STOP_NS, vdd, delay_ns))
+        for name, segment in (("stretch", (0, figures["shift_i"], figures["shift_q"], 0, 0)),
+                              ("calibrated", (0, 0.0, 0.0, figures["trim_i"], figures["trim_q"]))):
+            handle.write(codes.segment_alters([segment], CHECK_STOP_NS, vdd, delay_ns))
+            handle.write(f"tran 20p {CHECK_STOP_NS}n\nwrdata {name}.dat {saves}\n")
 
 
-def agreement_lsb(plan_figures, calibrated):
-    """Untrimmed carrier that the check record implies, against the response record's, in LSB of carrier."""
+def agreement_lsb(plan_figures, calibrated, moves):
+    """Untrimmed carrier that the check record implies, against the response record's, in LSB of carrier.
+
+    moves holds how far the trims moved each DAC pair's mean level, in loaded volts.
+    """
     zero = complex(*plan_figures["zero"])
     gain_i, gain_q = complex(*plan_figures["gain_i"]), complex(*plan_figures["gain_q"])
-    paths = plan_figures["paths"]
-    applied = (plan_figures["trim_i"] * paths["i"]["trim_step"] * gain_i
-               + plan_figures["trim_q"] * paths["q"]["trim_step"] * gain_q)
-    return abs(calibrated - applied - zero) / abs(gain_i * paths["i"]["lsb"])
+    applied = moves["i"] * gain_i + moves["q"] * gain_q
+    return abs(calibrated - applied - zero) / abs(gain_i * plan_figures["paths"]["i"]["lsb"])
+
+
+def trim_moves(waves, plan_figures):
+    """Mean level of each DAC pair in the calibrated record less the response record's, loaded volts."""
+    time = spectrum.column(waves, "time")
+    level = float(os.environ["SIGNOFF_VDD"]) / 2
+    updates = spectrum.crossings(time, spectrum.column(waves, "v(dclk)"), level, rising=False)
+    moves = {}
+    for path, (positive, negative) in (("i", spectrum.DAC_NODES[:2]), ("q", spectrum.DAC_NODES[2:])):
+        levels = spectrum.settled_levels(time, spectrum.difference(waves, positive, negative), updates, *CHECK_WINDOW)
+        moves[path] = float(np.mean(levels)) - plan_figures["paths"][path]["mean"]
+    return moves
 
 
 def bench_delay_ns():
@@ -384,10 +410,13 @@ def main():
         if result.returncode != 0:
             raise spectrum.MeasureError("ngspice failed on session.sp, see session.log")
 
-        waves = spectrum.read_wrdata("check.dat")
-        time = spectrum.column(waves, "time")
-        (stretch, stretch_wanted), (calibrated, calibrated_wanted) = window_phasors(
-            time, spectrum.difference(waves, "outp", "outn"), CHECK_WINDOWS)
+        phasors = {}
+        for name in ("stretch", "calibrated"):
+            waves = spectrum.read_wrdata(f"{name}.dat")
+            time = spectrum.column(waves, "time")
+            (phasors[name],) = window_phasors(time, spectrum.difference(waves, "outp", "outn"), [CHECK_WINDOW])
+        (stretch, stretch_wanted), (calibrated, calibrated_wanted) = phasors["stretch"], phasors["calibrated"]
+        moves = trim_moves(waves, figures)
     except (spectrum.MeasureError, model_params.ParameterError, OSError, KeyError, ValueError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
@@ -395,14 +424,14 @@ def main():
     zero, wanted = complex(*figures["zero"]), complex(*figures["wanted"])
     step = complex(*figures["step"])
     mean_i, mean_q = code_offset(figures["shift_i"], figures["shift_q"])
-    agreement = agreement_lsb(figures, calibrated)
+    agreement = agreement_lsb(figures, calibrated, moves)
     print(f"untrimmed_dbc = {dbc(zero, wanted):.3f}")
     print(f"lsb_carrier_dbc = {dbc(step - zero, wanted):.3f}")
     print(f"offset_i_lsb = {mean_i:.3f}")
     print(f"offset_q_lsb = {mean_q:.3f}")
     print(f"carrier_leakage_dbc = {dbc(stretch, stretch_wanted):.3f}")
-    print(f"trim_step_i_lsb = {figures['paths']['i']['trim_step'] / figures['paths']['i']['lsb']:.5f}")
-    print(f"trim_step_q_lsb = {figures['paths']['q']['trim_step'] / figures['paths']['q']['lsb']:.5f}")
+    for path in "iq":
+        print(f"dyn_offset_{path}_mv = {1e3 * figures['paths'][path]['dynamic']:.4f}")
     print(f"cal_trim_i = {figures['trim_i']}")
     print(f"cal_trim_q = {figures['trim_q']}")
     print(f"cal_periods = {figures['periods']}")

@@ -165,3 +165,33 @@ def test_ssb_deck_fits_the_template():
     with open(trim.TEMPLATE) as handle:
         lines = trim.adapt_template(handle.read(), "trimmed", 100.0)
     assert "wrdata trimmed.dat v(outp) v(outn)" in lines
+
+
+def test_path_gains_undo_the_cross_coupling():
+    gain_i, gain_q = 0.7 - 0.1j, -0.15 - 0.48j
+    paths = {"i": {"i_step": 6.9e-3, "q_step": -0.3e-3}, "q": {"i_step": -0.4e-3, "q_step": 6.8e-3}}
+    change_i = gain_i * 6.9e-3 + gain_q * -0.4e-3
+    change_q = gain_i * -0.3e-3 + gain_q * 6.8e-3
+    found_i, found_q = trim.path_gains(change_i, change_q, paths)
+    assert found_i == pytest.approx(gain_i)
+    assert found_q == pytest.approx(gain_q)
+    paths["q"]["q_step"] = paths["q"]["i_step"] * paths["i"]["q_step"] / paths["i"]["i_step"]
+    with pytest.raises(trim.spectrum.MeasureError):
+        trim.path_gains(change_i, change_q, paths)
+
+
+def test_agreement_takes_off_what_the_trims_moved():
+    figures = {"zero": [1e-4, 2e-4], "gain_i": [0.7, 0.0], "gain_q": [0.0, 0.7],
+               "paths": {"i": {"lsb": 6.8e-3}}}
+    moves = {"i": -0.2e-3, "q": -0.3e-3}
+    calibrated = complex(1e-4, 2e-4) + 0.7 * moves["i"] + 0.7j * moves["q"]
+    assert trim.agreement_lsb(figures, calibrated, moves) == pytest.approx(0.0, abs=1e-9)
+    # One LSB of untrimmed carrier more on I reads as one LSB
+    assert trim.agreement_lsb(figures, calibrated + 0.7 * 6.8e-3, moves) == pytest.approx(1.0)
+
+
+def test_a_tone_equivalent_offset_splits_along_the_paths():
+    x, y = trim.real_pair(0.7 * 2e-3 + 0.7j * -1e-3, 0.7 + 0j, 0.7j)
+    assert (x, y) == pytest.approx((2e-3, -1e-3))
+    with pytest.raises(trim.spectrum.MeasureError):
+        trim.real_pair(1 + 1j, 1 + 0j, 2 + 0j)
