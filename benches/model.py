@@ -47,12 +47,12 @@ def circuit_tone():
     return figures
 
 
-def model_tone(params):
+def model_tone(params, name="tone"):
     """The model with the same codes, through iqmod_logic."""
     print("model: real-number model, full-scale tone", file=sys.stderr)
     tone = codes.tone_codes() * MODEL_PERIODS
     settings = dict(params, STEP=MODEL_STEP)
-    time, output = model_run.run_model(settings, tone, os.path.join(os.getcwd(), "tone"), stop_ns=200)
+    time, output = model_run.run_model(settings, tone, os.path.join(os.getcwd(), name), stop_ns=200)
     points = int(round((MODEL_STOP - MODEL_START) / MODEL_STEP))
     return spectrum.ssb_figures(time, output, MODEL_START, MODEL_STOP, points=points)
 
@@ -61,8 +61,9 @@ def main():
     workdir = os.path.abspath(os.environ.get("SIGNOFF_DIR", "."))
     os.chdir(workdir)
     try:
-        params = model_params.run_bench(workdir)
+        params = model_params.run_bench(workdir, tone=True)
         model = model_tone(params)
+        static = model_tone(dict(params, DYN_I=0.0, DYN_Q=0.0), "static")
         circuit = circuit_tone()
     except (model_params.ParameterError, model_run.ModelError, spectrum.MeasureError, OSError, KeyError) as error:
         print(f"model: {error}", file=sys.stderr)
@@ -79,9 +80,10 @@ def main():
     print(f"model_ssb_mv = {model['ssb_mv']:.3f}")
     print(f"model_image_rejection_db = {model['image_rejection_db']:.3f}")
     print(f"model_carrier_leakage_dbc = {model['carrier_leakage_dbc']:.3f}")
+    print(f"model_static_carrier_dbc = {static['carrier_leakage_dbc']:.3f}")
 
     # Carrier that the code transitions add on top of the static phasor, which the model holds
-    print(f"carrier_excess_db = {circuit['carrier_leakage_dbc'] - model['carrier_leakage_dbc']:.3f}")
+    print(f"carrier_excess_db = {circuit['carrier_leakage_dbc'] - static['carrier_leakage_dbc']:.3f}")
     for key, value in model_params.summary(params).items():
         print(f"{key} = {value:.5g}")
     return 0
