@@ -11,13 +11,13 @@ Carrier sense decisions, input load, kick-back and supply
 .param dclk_delay=0.3125n
 .param t0={dclk_delay+0.3n}
 
-* Carrier and 63/64 alternation at the buffer input, set by the control section
-.param sense_en=1 load_cm=0.84 sum_cm=0.25
+* Detector enable, the replica's input level and the sum node's common mode
+.param sense_en=1 load_en=1 load_cm=0.84 sum_cm=0.25
 
 * Supplies, the detector on its own
 vdd vdd 0 {vdd}
 vsense vdd_sense 0 {vdd}
-vload vdd_load 0 {vdd}
+vload vdd_load 0 {vdd*load_en}
 
 * Clocks from their own sources through 50 Ohm, width half the period less one edge
 vclk clk_src 0 pulse(0 {vdd} 0 {edge} {edge} {period/2-edge} {period})
@@ -64,6 +64,7 @@ rtankq tank_q 0 12.566
 
 * Carrier on the detector axes, its sign reversed at the third comparison, plus the alternation,
 * whose sign follows the DAC outputs, which move on DCLK's falling edge
+* Their weights on the two tanks are set by the control section
 .param carrier_ii=0 carrier_iq=0 alt_i=0 alt_q=0
 vsign sign 0 pwl(0 1 {t0+240n} 1 {t0+241n} -1)
 vsquare square 0 pulse(1 -1 {dclk_delay+5.5n} 1n 1n 9n 20n)
@@ -87,7 +88,8 @@ xsense OUTP OUTN LO_I LO_IB LO_Q LO_QB SENSE_EN CHOP AZ STROBE DEC_I DEC_Q VBN v
 cdeci DEC_I 0 5f
 cdecq DEC_Q 0 5f
 
-* Replica for the input load: enabled, LO held on the direct phase, inputs on the output's common mode
+* Replica for the input load: enabled, LO held on the direct phase, inputs on the output's common mode.
+* It is unpowered in the transients, because its static nodes can stop a run on a time step too small.
 vloadp load_p 0 dc {load_cm} ac 1
 vloadn load_n 0 dc {load_cm}
 xload load_p load_n vdd_load 0 vdd_load 0 vdd_load 0 vdd_load 0 load_deci load_decq VBN vdd_load 0 carrier_sense
@@ -119,8 +121,11 @@ set gain_ph_text = "$&gain_ph"
 
 * Kick-back: carrier at the output with the detector enabled, no input carrier. The windows hold
 * 8 LO periods.
+alterparam load_en=0
+reset
 save v(outp) v(outn) v(lo_i) v(lo_q)
 tran 20p 30n
+let run_end = time[length(time) - 1]
 let vd = v(outp) - v(outn)
 let vdc = vd*cos(w0*time)
 let vds = vd*sin(w0*time)
@@ -140,7 +145,7 @@ meas tran i_c integ lic from=10n to=30n > /dev/null
 meas tran i_s integ lis from=10n to=30n > /dev/null
 meas tran q_c integ lqc from=10n to=30n > /dev/null
 meas tran q_s integ lqs from=10n to=30n > /dev/null
-let kick_ok = (on_c lt 1e98) and (on_s lt 1e98) and (i_c lt 1e98) and (i_s lt 1e98) and (q_c lt 1e98) and (q_s lt 1e98)
+let kick_ok = (run_end gt 29.9n) and (on_c lt 1e98) and (on_s lt 1e98) and (i_c lt 1e98) and (i_s lt 1e98) and (q_c lt 1e98) and (q_s lt 1e98)
 
 * Quadrature of the LO phases and the fundamental's amplitude, which the tanks pass unchanged.
 * Neither depends on the divider's start state.
@@ -159,6 +164,7 @@ alterparam sense_en=0
 reset
 save v(outp) v(outn) i(vsense)
 tran 20p 30n
+let off_ok = time[length(time) - 1] gt 29.9n
 let vd = v(outp) - v(outn)
 let vdc = vd*cos(w0*time)
 let vds = vd*sin(w0*time)
@@ -171,13 +177,13 @@ meas tran off_supply avg i(vsense) from=10n to=30n > /dev/null
 let kick_ok = $kick_ok_text
 let on_c = $on_c_text
 let on_s = $on_s_text
-if kick_ok and (off_c lt 1e98) and (off_s lt 1e98)
+if kick_ok and off_ok and (off_c lt 1e98) and (off_s lt 1e98)
   let sense_kick_uv = 1e6*sqrt((on_c - off_c)^2 + (on_s - off_s)^2)/10n
   echo "sense_kick_uv = $&sense_kick_uv"
 else
   echo "kick-back measurement failed"
 end
-if off_supply lt 1e98
+if off_ok and (off_supply lt 1e98)
   let sense_off_na = -1e9*off_supply
   echo "sense_off_na = $&sense_off_na"
 else
@@ -215,6 +221,7 @@ reset
 * Four comparisons: (CHOP 0, CHOP 1) with +I and -Q, then with -I and +Q
 save v(dec_i) v(dec_q) v(vdd) i(vsense) v(xsense.lip) v(xsense.lin) v(xsense.lqp) v(xsense.lqn)
 tran 20p 482n
+let valid = time[length(time) - 1] gt 481n
 let t_start = 0.6125n
 let supply_v = v(vdd)[0]
 let high = 0.8*supply_v
@@ -225,7 +232,6 @@ let expect_i = vector(4)
 let expect_q = vector(4)
 compose expect_i values 1 0 0 1
 compose expect_q values 0 1 1 0
-let valid = 1
 let sense_margin_mv = 1e99
 let sense_errors = 0
 let miss_i_first = 0
@@ -274,15 +280,15 @@ while k lt 4
   let k = k + 1
 end
 
-if valid
+let sense_supply = 1e99
+meas tran sense_supply avg i(vsense) from=$&t_start to=480n > /dev/null
+if valid and (sense_supply lt 1e98)
+  let sense_on_ua = -1e6*sense_supply
   echo "sense_errors = $&sense_errors"
   echo "sense_margin_mv = $&sense_margin_mv"
+  echo "sense_on_ua = $&sense_on_ua"
 else
   echo "decision measurement failed"
 end
-
-meas tran sense_supply avg i(vsense) from=$&t_start to=480n > /dev/null
-let sense_on_ua = -1e6*sense_supply
-echo "sense_on_ua = $&sense_on_ua"
 .endc
 .end
