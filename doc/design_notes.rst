@@ -463,6 +463,56 @@ Detector a quarter period behind the trims
    -46.7 dBc against -56.6 dBc before it. The detector's I mixer now runs on LO_QB and its Q mixer on
    LO_I.
 
+Slow trim turn-on with an enable alone
+   A first trim_dac cut only a group's enable and left its sign-selected switch closed. The stack's
+   channel charge then drained into the DAC node and had to be refilled from 0.5 µA, which left
+   0.35 mV of error 80 ns after a change at ss_cold. An off group now has both switches open, so its
+   nodes stay charged and the error 80 ns after a change is under 20 µV.
+
+Trim unit length
+   A single 1.6/9.6 source gave 0.83 to 0.88 of 1/8 of the main unit over the corners, because the
+   long device is not eight main units in series. A comparison of lengths under the main unit's
+   cascode chose 8.2 µm, which gives 0.974 to 1.034 of 1/8.
+
+Bias kick from the trim DAC
+   Switching all 32 trim units moves VBP and VBPC by 19 to 64 mV at ff_hot, and the bias recovers in
+   about 25 ns, so every main DAC unit's current moves for about 100 ns. The first trim bench changed
+   the trims inside a record and read trim steps off by a factor of ten on one path. The bench now sets
+   trims only from a record's operating point and takes the Q response from a Q code step. In a
+   calibration each trim update comes 80 ns before the comparators take their input, and the codes
+   sit at 63 and 64, so the kick moves the decision by a fraction of a trim step. No fix went into
+   the bias block.
+
+Enable muxes in the calibration logic
+   The first netlist of the calibration had 421 cells: the registers' enables became a multiplexer per
+   flop, and a mean of the last four trims cost 127 cells. Three sky130_fd_sc_hd__dlclkp_1 clock gates
+   and the trims of the last decision as the result gave 202 cells for the whole logic. A study of the
+   search (scripts/cal_search.py) puts the mean's gain at half a step, and only without a dead zone.
+
+Restart check ended after one period
+   CAL_DONE of the previous calibration stays high through the three synchronizer periods, so the
+   logic bench first read a restart as finished. The bench now reads CAL_DONE only after the logic's
+   start edge.
+
+Logic core too small
+   The flow's 50 µm core would have been about 90% full with the calibration, so it was raised to
+   75 µm (85 µm die).
+
+Calibration on transistors stops early
+   A transistor run of the calibration's gate netlist alone, with a calibration running, stops in
+   ngspice with a time step too small 125 to 130 ns after the start, with Gear and trapezoidal
+   integration, KLU and Sparse, and with CAL moved later. With CAL low the same netlist runs past
+   140 ns. The cause is not found, so ``make calibrate`` has not been recorded.
+
+Model carrier with the parameter deck's dynamic offsets
+   At tt the whole circuit reads -59.7 dBc of carrier with the tone, and the model -59.6 dBc without
+   dynamic offsets but -56.6 dBc with the dynamic offsets that the parameter deck's own tone record
+   gives (-0.28 and -0.37 mV on I and Q, open circuit, against -0.14 and 0.01 mV loaded in the whole
+   circuit's record). The parameter deck drives the switch lines from sources rather than from the
+   logic's flops, and that record does not reproduce the whole circuit's dynamic offset. The trim
+   bench therefore takes the dynamic offsets from the whole circuit's own record. The cause in the
+   parameter deck is not found.
+
 Dynamic offset read before the DAC nodes settled
    The parameter deck's tone record first started its code sequence at once. The DAC nodes were still
    settling from the operating point, with the commutators static, to the load of the running
