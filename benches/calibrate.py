@@ -1,12 +1,10 @@
 #!/usr/bin/env python3
 """One whole calibration on transistors, from CAL to CAL_DONE, against the model's on the same chip."""
 import json
-import math
 import os
 import subprocess
 import sys
 
-import numpy as np
 
 BENCHES = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(BENCHES)
