@@ -21,8 +21,10 @@ SENSE_LEVEL_V = 0.35e-3
 def main():
     workdir = os.environ.get("SIGNOFF_DIR", ".")
     try:
-        # Take every parameter of this sample from one run of the blocks, the dynamic offsets from its tone
-        params = model_params.run_bench(workdir, tone=True)
+        # Take every parameter of this sample from one run of the blocks. The deck's own tone record
+        # does not reproduce the whole circuit's dynamic offset and costs about 4.5 CPU minutes, so this
+        # model carries none; the trim bench's model takes the whole circuit's own.
+        params = model_params.run_bench(workdir)
 
         # Transmit the fixed symbol sequence through the logic and the model
         transmission = qpsk.transmit_codes()
