@@ -326,8 +326,10 @@ calibration is not built yet, so its findings stay open except where this releas
      - Serious
      - The cure of X1 first, with its dynamic-offset rows. The model carries a dynamic offset per
        switched DAC unit for each path (DYN_I, DYN_Q), taken from a tone record of the same chip: the
-       parameter deck's own record in the ``evm`` and ``model`` benches, and the whole circuit's record
-       in the ``trim`` bench. The calibration's zero pattern then carries its own share of it.
+       whole circuit's record in the ``trim`` bench, and the parameter deck's own record in the
+       ``model`` bench. The calibration's zero pattern then carries its own share of it. The parameter
+       deck's record does not reproduce the whole circuit's dynamic offset (see the design notes), so
+       the ``evm`` bench's model carries none.
      - Rows dac_dynamic_offset_i and dac_dynamic_offset_q, cal_residual_model (``evm``, 8 samples at
        every corner) and cal_residual (``trim``, the model's trims on transistors, 2 samples at every
        corner).
