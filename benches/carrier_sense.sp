@@ -77,7 +77,8 @@ vacn SUMN sumn_src dc 0 ac 0.5 180
 
 * Calibration schedule, 12 DCLK periods a comparison: AZ in periods 0 to 7, STROBE in period 10,
 * CHOP 0 then 1
-ven SENSE_EN 0 {sense_en*vdd}
+* SENSE_EN falls at 10 ns when sense_en is 0, so that every run starts from the enabled operating point
+ven SENSE_EN 0 pwl(0 {vdd} 10n {vdd} 10.1n {sense_en*vdd})
 vaz AZ 0 pulse({vdd} 0 {t0+80n} 100p 100p {40n-100p} 120n)
 vstrobe STROBE 0 pulse(0 {vdd} {t0+100n} 100p 100p {10n-100p} 120n)
 vchop CHOP 0 pulse(0 {vdd} {t0+120n} 100p 100p {120n-100p} 240n)
@@ -159,21 +160,21 @@ set on_s_text = "$&on_s"
 set delta_text = "$&delta"
 set tank_amp_text = "$&tank_amp"
 
-* The same with the detector disabled, and its supply then
+* The same with the detector disabled from 10 ns, and its supply, from 30 ns
 alterparam sense_en=0
 reset
 save v(outp) v(outn) i(vsense)
-tran 20p 30n
-let off_ok = time[length(time) - 1] gt 29.9n
+tran 20p 50n
+let off_ok = time[length(time) - 1] gt 49.9n
 let vd = v(outp) - v(outn)
 let vdc = vd*cos(w0*time)
 let vds = vd*sin(w0*time)
 let off_c = 1e99
 let off_s = 1e99
 let off_supply = 1e99
-meas tran off_c integ vdc from=10n to=30n > /dev/null
-meas tran off_s integ vds from=10n to=30n > /dev/null
-meas tran off_supply avg i(vsense) from=10n to=30n > /dev/null
+meas tran off_c integ vdc from=30n to=50n > /dev/null
+meas tran off_s integ vds from=30n to=50n > /dev/null
+meas tran off_supply avg i(vsense) from=30n to=50n > /dev/null
 let kick_ok = $kick_ok_text
 let on_c = $on_c_text
 let on_s = $on_s_text
