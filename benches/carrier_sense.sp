@@ -3,7 +3,7 @@ Carrier sense decisions, input load, kick-back and supply
 * Keep device bypass off. It distorts sub-millivolt signals (see the buffer bench).
 .option bypass=0
 
-.param fclk=800e6 edge=50p running=1
+.param fclk=800e6 edge=50p
 .param period={1/fclk}
 
 * DCLK rises 312.5 ps after a CLK rising edge, as in the ssb bench, and the logic's outputs
@@ -19,10 +19,9 @@ vdd vdd 0 {vdd}
 vsense vdd_sense 0 {vdd}
 vload vdd_load 0 {vdd*load_en}
 
-* Clocks from their own sources through 50 Ohm, width half the period less one edge. With running
-* at 0 they and the calibration schedule hold still, for the long run that reads the leakage.
-vclk clk_src 0 pulse(0 {vdd*running} 0 {edge} {edge} {period/2-edge} {period})
-vclkb clkb_src 0 pulse({vdd} {vdd*(1-running)} 0 {edge} {edge} {period/2-edge} {period})
+* Clocks from their own sources through 50 Ohm, width half the period less one edge
+vclk clk_src 0 pulse(0 {vdd} 0 {edge} {edge} {period/2-edge} {period})
+vclkb clkb_src 0 pulse({vdd} 0 0 {edge} {edge} {period/2-edge} {period})
 rclk clk_src CLK 50
 rclkb clkb_src CLKB 50
 
@@ -80,9 +79,9 @@ vacn SUMN sumn_src dc 0 ac 0.5 180
 * CHOP 0 then 1
 * SENSE_EN falls at 10 ns when sense_en is 0, so that every run starts from the enabled operating point
 ven SENSE_EN 0 pwl(0 {vdd} 10n {vdd} 10.1n {sense_en*vdd})
-vaz AZ 0 pulse({vdd} {vdd*(1-running)} {t0+80n} 100p 100p {40n-100p} 120n)
-vstrobe STROBE 0 pulse(0 {vdd*running} {t0+100n} 100p 100p {10n-100p} 120n)
-vchop CHOP 0 pulse(0 {vdd*running} {t0+120n} 100p 100p {120n-100p} 240n)
+vaz AZ 0 pulse({vdd} 0 {t0+80n} 100p 100p {40n-100p} 120n)
+vstrobe STROBE 0 pulse(0 {vdd} {t0+100n} 100p 100p {10n-100p} 120n)
+vchop CHOP 0 pulse(0 {vdd} {t0+120n} 100p 100p {120n-100p} 240n)
 
 xsense OUTP OUTN LO_I LO_IB LO_Q LO_QB SENSE_EN CHOP AZ STROBE DEC_I DEC_Q VBN vdd_sense 0 carrier_sense
 
@@ -161,10 +160,10 @@ set on_s_text = "$&on_s"
 set delta_text = "$&delta"
 set tank_amp_text = "$&tank_amp"
 
-* The same with the detector disabled from 10 ns
+* The same with the detector disabled from 10 ns, and its supply 20 ns later
 alterparam sense_en=0
 reset
-save v(outp) v(outn)
+save v(outp) v(outn) i(vsense)
 tran 20p 50n
 let off_ok = time[length(time) - 1] gt 49.9n
 let vd = v(outp) - v(outn)
@@ -172,8 +171,10 @@ let vdc = vd*cos(w0*time)
 let vds = vd*sin(w0*time)
 let off_c = 1e99
 let off_s = 1e99
+let off_supply = 1e99
 meas tran off_c integ vdc from=30n to=50n > /dev/null
 meas tran off_s integ vds from=30n to=50n > /dev/null
+meas tran off_supply avg i(vsense) from=30n to=50n > /dev/null
 let kick_ok = $kick_ok_text
 let on_c = $on_c_text
 let on_s = $on_s_text
@@ -183,23 +184,12 @@ if kick_ok and off_ok and (off_c lt 1e98) and (off_s lt 1e98)
 else
   echo "kick-back measurement failed"
 end
-
-* Supply with SENSE_EN low, read 2 us after it falls with the clocks still, when the detector's
-* nodes have crept to their final levels and only leakage is left
-alterparam running=0
-reset
-save i(vsense)
-tran 1n 2u
-let leak_ok = time[length(time) - 1] gt 1.99u
-let off_supply = 1e99
-meas tran off_supply avg i(vsense) from=1.8u to=2u > /dev/null
-if leak_ok and (off_supply lt 1e98)
+if off_ok and (off_supply lt 1e98)
   let sense_off_na = -1e9*off_supply
   echo "sense_off_na = $&sense_off_na"
 else
   echo "disabled supply measurement failed"
 end
-alterparam running=1
 
 * Source that puts 0.35 mV peak on each axis at the output, +I and -Q first, then the reverse,
 * and 2.2 mV of alternation at 45 degrees between the axes. Each axis is a sum of the two tank
