@@ -122,6 +122,30 @@ samples they miss two margins: sample 32 reads -44.1 dBc of carrier against the 
 corners, and the dynamic offset lies outside ±0.25 mV in 5 of 64 values at ss_cold (-0.32 mV at worst).
 The design notes give the cause of the second.
 
+### Carrier calibration and sideband select
+
+The start-up carrier calibration (CAL, CAL_DONE) and the sideband select (SB) are a first cut: two
+trim DACs, a carrier detector on the output and a sign-sign search in iqmod_logic, with the model's
+calibration and its check on transistors. The configuration holds their rows: the trim DAC's step,
+range, monotonicity and zero current, and the detector's decisions at 0.35 mV, input load, idle current
+and kick, at 8 samples a corner, the model's calibrated carrier (``evm``, 8 samples a corner) and
+calibration time, and the transistors' carrier with the model's trims (``trim``, 2 samples a corner).
+The full sign-off of this design was started on a clean clone but had not finished when these figures
+were written, so the table gives the runs that had, one bench at one corner without mismatch unless it
+says otherwise.
+
+| Figure | Value | Run |
+|---|---|---|
+| Carrier with the tone before and after the model's calibration, tt | -56.6 dBc, -64.7 dBc (trims 0, +2) | ``signoff sim signoff/iqmod.toml evm --corner tt --samples 0``, model |
+| Calibration time | 388 DCLK periods (limit 2,000) | the same run, model |
+| Carrier with the tone before the calibration and with the model's trims, tt | -58.7 dBc, -58.7 dBc (trims 0, 0) | ``signoff sim signoff/iqmod.toml trim --corner tt --samples 0``, extracted core |
+| Untrimmed carrier, check record against parameter record | 0.0009 LSB (limit 0.03) | the same run |
+| Trim step against LSB/16, 8 samples a corner | 0.971 to 1.040 (limit 0.75 to 1.25) | ``trim_dac`` bench at each corner, schematic |
+| Trim range, 8 samples a corner | at least 1.88 LSB each way (limit 1.25) | the same runs |
+| Whole-circuit ssb at tt with the calibration blocks at rest | 251.2 mV, -59.5 dBc, 51.5 dB, 3.387 mA | ``signoff sim signoff/iqmod.toml ssb --corner tt --samples 0``, extracted core |
+
+`make calibrate`, one whole calibration on transistors, has not been recorded (see the pending list).
+
 ## Getting started
 
 The machine needs ngspice, xschem, Yosys (with read_slang), Icarus Verilog, Magic, netgen, KLayout,
