@@ -132,7 +132,8 @@ and kick, at 8 samples a corner, the model's calibrated carrier (``evm``, 8 samp
 calibration time, and the transistors' carrier with the model's trims (``trim``, 2 samples a corner).
 The full sign-off of this design was started on a clean clone but had not finished when these figures
 were written, so the table gives the runs that had, one bench at one corner without mismatch unless it
-says otherwise.
+says otherwise. The whole-circuit runs were made before the detector's last change, which holds its
+nodes when it is disabled.
 
 | Figure | Value | Run |
 |---|---|---|
