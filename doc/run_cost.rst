@@ -97,6 +97,48 @@ took 1,232 s in the ``make release`` run above. The CPU time of the same simulat
 about a third from run to run on this machine, and the whole ``make test`` stays under the 30-minute
 aim in both runs, by 1.4 minutes in the slower.
 
+With the carrier calibration
+----------------------------
+
+The calibration adds two trim DACs and the detector to every whole-circuit netlist, the calibration
+logic to the logic, a second model-parameter run and a longer whole-circuit session to each ``trim``
+sample, the model's calibration to each ``evm`` run, and the ``trim_dac`` and ``carrier_sense`` block
+benches with 8 samples at each corner. The decks in which no calibration runs hold the calibration
+logic at rest (see the design notes), which took an ssb record at tt over 30 ns from 262 back to 95 CPU
+seconds, against 63 before the calibration.
+
+A clean-clone ``.ci/run`` of the design was started with an empty HOME, while a second job ran two
+carrier_sense simulations beside it, and had not finished when this was written. From its run folders,
+first to last file of each run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Seconds a run, worst
+     - Seconds in all
+   * - ssb, 8 samples at three corners and the nominal tt run
+     - 25
+     - 571
+     - 9,388
+   * - startup, nominal at three corners
+     - 3
+     - 983
+     - 2,801
+   * - buffer
+     - 3
+     - 278
+     - 810
+
+Single runs at tt without mismatch, under a load of four to six jobs: ``trim`` 28 CPU minutes (the
+parameter decks and one session of a 280 ns record and two 100 ns records), ``model`` 11 CPU minutes
+with the parameter deck's tone record, ``evm`` about 1.5 CPU minutes once that record was left out of
+it (5.8 with it), ``trim_dac`` 7 s a run, and ``carrier_sense`` about 3 to 5 CPU minutes a run. The whole
+``make test`` therefore runs well over the 30-minute aim, at an estimated 90 to 105 minutes on 8 cores.
+The largest shares are the ``trim`` bench's six sessions, the 25 ``ssb`` records and the 24
+``carrier_sense`` runs. The aim is not met, and the cost table is to be remade from a finished run.
+
 Recorded sweeps
 ---------------
 
