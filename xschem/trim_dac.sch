@@ -6,7 +6,7 @@ S {}
 E {}
 T {Trim DAC} 0 -700 0 0 0.6 0.6 {}
 T {Signed current into OUTP or OUTN of one iq_dac, 0.5 uA a unit. A main code step moves 4 uA from one node to the other and a trim unit feeds one node only, so one trim code is LSB/16 of the differential output.} 0 -640 0 0 0.3 0.3 {}
-T {Bit k is a single source device of 2^k fingers, each 1.6 wide as the main unit's finger and 8.2 long, so a unit carries 1/8 of the main unit's current (0.97 to 1.03 of that over the corners) and each binary weight has one mismatch draw.} 0 -600 0 0 0.3 0.3 {}
+T {Bit k is a single source device of 2^k fingers, each 0.42 wide and 3.8 long, so a unit carries 1/8 of the main unit's current (0.95 to 1.11 of that over the corners) and each binary weight has one mismatch draw. The small gate keeps the load on VBP low, because VBP must settle within 50 ns of power-up.} 0 -600 0 0 0.3 0.3 {}
 T {A positive code steers the units of each set bit into OUTP. A negative code -32 + m steers the units of each clear bit of m and the extra unit into OUTN.} 0 -560 0 0 0.3 0.3 {}
 T {An off group has both switches off and needs no enable. Its source and cascode then carry no current and hold the cascode drain at VDD, so no node floats and a group that turns on only empties its nodes into the output. The switches are regular Vt because lvt switches leak about 9 uA at V_GS = 0 at ff_hot.} 0 -520 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -600 -200 0 0 {name=p1 lab=T0}
@@ -107,12 +107,12 @@ C {devices/lab_pin.sym} 780 600 0 0 {name=l54 lab=tb_B0}
 C {devices/lab_pin.sym} 820 630 0 0 {name=l55 lab=VSS}
 C {devices/lab_pin.sym} 820 600 0 0 {name=l56 lab=VSS}
 T {minimum, static} 840 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=MSB0 L=8.2 W=1.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=MSB0 L=3.8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 830 0 0 {name=l57 lab=q_B0}
 C {devices/lab_pin.sym} -20 800 0 0 {name=l58 lab=VBP}
 C {devices/lab_pin.sym} 20 770 0 0 {name=l59 lab=VDD}
 C {devices/lab_pin.sym} 20 800 0 0 {name=l60 lab=VDD}
-T {1/8 of the main unit: its 1.6 finger, 8.2 long} 40 840 0 0 0.2 0.2 {}
+T {1/8 of the main unit at 0.42 wide and 3.8 long, a small gate on VBP} 40 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1000 0 0 {name=MCB0 L=1.25 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 1030 0 0 {name=l61 lab=c_B0}
 C {devices/lab_pin.sym} -20 1000 0 0 {name=l62 lab=VBPC}
@@ -192,12 +192,12 @@ C {devices/lab_pin.sym} 1980 600 0 0 {name=l110 lab=tb_B1}
 C {devices/lab_pin.sym} 2020 630 0 0 {name=l111 lab=VSS}
 C {devices/lab_pin.sym} 2020 600 0 0 {name=l112 lab=VSS}
 T {minimum, static} 2040 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 800 0 0 {name=MSB1 L=8.2 W=3.2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 800 0 0 {name=MSB1 L=3.8 W=0.84 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 830 0 0 {name=l113 lab=q_B1}
 C {devices/lab_pin.sym} 1180 800 0 0 {name=l114 lab=VBP}
 C {devices/lab_pin.sym} 1220 770 0 0 {name=l115 lab=VDD}
 C {devices/lab_pin.sym} 1220 800 0 0 {name=l116 lab=VDD}
-T {1/8 of the main unit: its 1.6 finger, 8.2 long, 2 fingers} 1240 840 0 0 0.2 0.2 {}
+T {1/8 of the main unit at 0.42 wide and 3.8 long, a small gate on VBP, 2 fingers} 1240 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1000 0 0 {name=MCB1 L=1.25 W=0.84 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1030 0 0 {name=l117 lab=c_B1}
 C {devices/lab_pin.sym} 1180 1000 0 0 {name=l118 lab=VBPC}
@@ -277,12 +277,12 @@ C {devices/lab_pin.sym} 3180 600 0 0 {name=l166 lab=tb_B2}
 C {devices/lab_pin.sym} 3220 630 0 0 {name=l167 lab=VSS}
 C {devices/lab_pin.sym} 3220 600 0 0 {name=l168 lab=VSS}
 T {minimum, static} 3240 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 800 0 0 {name=MSB2 L=8.2 W=6.4 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 800 0 0 {name=MSB2 L=3.8 W=1.68 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2420 830 0 0 {name=l169 lab=q_B2}
 C {devices/lab_pin.sym} 2380 800 0 0 {name=l170 lab=VBP}
 C {devices/lab_pin.sym} 2420 770 0 0 {name=l171 lab=VDD}
 C {devices/lab_pin.sym} 2420 800 0 0 {name=l172 lab=VDD}
-T {1/8 of the main unit: its 1.6 finger, 8.2 long, 4 fingers} 2440 840 0 0 0.2 0.2 {}
+T {1/8 of the main unit at 0.42 wide and 3.8 long, a small gate on VBP, 4 fingers} 2440 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 1000 0 0 {name=MCB2 L=1.25 W=1.68 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2420 1030 0 0 {name=l173 lab=c_B2}
 C {devices/lab_pin.sym} 2380 1000 0 0 {name=l174 lab=VBPC}
@@ -362,12 +362,12 @@ C {devices/lab_pin.sym} 4380 600 0 0 {name=l222 lab=tb_B3}
 C {devices/lab_pin.sym} 4420 630 0 0 {name=l223 lab=VSS}
 C {devices/lab_pin.sym} 4420 600 0 0 {name=l224 lab=VSS}
 T {minimum, static} 4440 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3600 800 0 0 {name=MSB3 L=8.2 W=12.8 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3600 800 0 0 {name=MSB3 L=3.8 W=3.36 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3620 830 0 0 {name=l225 lab=q_B3}
 C {devices/lab_pin.sym} 3580 800 0 0 {name=l226 lab=VBP}
 C {devices/lab_pin.sym} 3620 770 0 0 {name=l227 lab=VDD}
 C {devices/lab_pin.sym} 3620 800 0 0 {name=l228 lab=VDD}
-T {1/8 of the main unit: its 1.6 finger, 8.2 long, 8 fingers} 3640 840 0 0 0.2 0.2 {}
+T {1/8 of the main unit at 0.42 wide and 3.8 long, a small gate on VBP, 8 fingers} 3640 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3600 1000 0 0 {name=MCB3 L=1.25 W=3.36 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3620 1030 0 0 {name=l229 lab=c_B3}
 C {devices/lab_pin.sym} 3580 1000 0 0 {name=l230 lab=VBPC}
@@ -447,12 +447,12 @@ C {devices/lab_pin.sym} 5580 600 0 0 {name=l278 lab=tb_B4}
 C {devices/lab_pin.sym} 5620 630 0 0 {name=l279 lab=VSS}
 C {devices/lab_pin.sym} 5620 600 0 0 {name=l280 lab=VSS}
 T {minimum, static} 5640 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4800 800 0 0 {name=MSB4 L=8.2 W=25.6 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 4800 800 0 0 {name=MSB4 L=3.8 W=6.72 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4820 830 0 0 {name=l281 lab=q_B4}
 C {devices/lab_pin.sym} 4780 800 0 0 {name=l282 lab=VBP}
 C {devices/lab_pin.sym} 4820 770 0 0 {name=l283 lab=VDD}
 C {devices/lab_pin.sym} 4820 800 0 0 {name=l284 lab=VDD}
-T {1/8 of the main unit: its 1.6 finger, 8.2 long, 16 fingers} 4840 840 0 0 0.2 0.2 {}
+T {1/8 of the main unit at 0.42 wide and 3.8 long, a small gate on VBP, 16 fingers} 4840 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 4800 1000 0 0 {name=MCB4 L=1.25 W=6.72 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 4820 1030 0 0 {name=l285 lab=c_B4}
 C {devices/lab_pin.sym} 4780 1000 0 0 {name=l286 lab=VBPC}
@@ -472,12 +472,12 @@ C {devices/lab_pin.sym} 5120 1170 0 0 {name=l295 lab=c_B4}
 C {devices/lab_pin.sym} 5120 1200 0 0 {name=l296 lab=VDD}
 T {matches the OUTP switch} 5140 1240 0 0 0.2 0.2 {}
 T {Extra unit, on for a negative code} 6000 300 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 6000 800 0 0 {name=MSX L=8.2 W=1.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 6000 800 0 0 {name=MSX L=3.8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 6020 830 0 0 {name=l297 lab=q_X}
 C {devices/lab_pin.sym} 5980 800 0 0 {name=l298 lab=VBP}
 C {devices/lab_pin.sym} 6020 770 0 0 {name=l299 lab=VDD}
 C {devices/lab_pin.sym} 6020 800 0 0 {name=l300 lab=VDD}
-T {1/8 of the main unit: its 1.6 finger, 8.2 long} 6040 840 0 0 0.2 0.2 {}
+T {1/8 of the main unit at 0.42 wide and 3.8 long, a small gate on VBP} 6040 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 6000 1000 0 0 {name=MCX L=1.25 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 6020 1030 0 0 {name=l301 lab=c_X}
 C {devices/lab_pin.sym} 5980 1000 0 0 {name=l302 lab=VBPC}
