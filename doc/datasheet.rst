@@ -386,9 +386,9 @@ reset counts as a rising edge when reset ends. The detector draws no current out
 loads each output by at most 10 fF.
 
 The trim DAC's rows hold at the three corners with 8 samples (``trim_dac`` bench, schematic): its mean
-step is 0.971 to 1.040 of LSB/16, its range at least 1.88 LSB each way, its smallest step 0.842 of
-LSB/16 (the 15-to-16 transition), and at code zero under 0.06 nA reaches either DAC node. It draws about
-17 µA at full code and nothing at code zero.
+step is 0.948 to 1.105 of LSB/16, its range at least 1.84 LSB each way, its smallest step 0.636 of
+LSB/16 (ff_hot), and at code zero under 0.06 nA reaches either DAC node. It draws about 17 µA at full
+code and nothing at code zero.
 
 The model runs the whole calibration after the EVM record of each ``evm`` run, with each sample's
 parameters and with the comparators' offset at the carrier_sense row's decision level, the widest dead

@@ -463,6 +463,14 @@ Detector a quarter period behind the trims
    -46.7 dBc against -56.6 dBc before it. The detector's I mixer now runs on LO_QB and its Q mixer on
    LO_I.
 
+Trim DAC gate load on VBP
+   With 1.6/8.2 sources the two trim DACs put about 5 pF of gate on VBP, as much as both main DACs,
+   and a clean-clone sign-off run read VBP settled 141 to 145 ns and VBPC 122 to 131 ns after VDD
+   reached 1.62 V, against the 50 ns row. The sources are now 0.42 wide and 3.8 long, an eighth of the
+   gate area. A length scaled with the width alone (2.15 µm) gave 1.75 of the wanted step, because the
+   short device is stronger, and 3.8 µm gives 0.95 to 1.11 of it over the corners with every
+   trim_dac row met with 8 samples a corner.
+
 Slow trim turn-on with an enable alone
    A first trim_dac cut only a group's enable and left its sign-selected switch closed. The stack's
    channel charge then drained into the DAC node and had to be refilled from 0.5 µA, which left

@@ -141,8 +141,8 @@ nodes when it is disabled.
 | Calibration time | 388 DCLK periods (limit 2,000) | the same run, model |
 | Carrier with the tone before the calibration and with the model's trims, tt | -58.7 dBc, -58.7 dBc (trims 0, 0) | ``signoff sim signoff/iqmod.toml trim --corner tt --samples 0``, extracted core |
 | Untrimmed carrier, check record against parameter record | 0.0009 LSB (limit 0.03) | the same run |
-| Trim step against LSB/16, 8 samples a corner | 0.971 to 1.040 (limit 0.75 to 1.25) | ``trim_dac`` bench at each corner, schematic |
-| Trim range, 8 samples a corner | at least 1.88 LSB each way (limit 1.25) | the same runs |
+| Trim step against LSB/16, 8 samples a corner | 0.948 to 1.105 (limit 0.75 to 1.25) | ``trim_dac`` bench at each corner, schematic |
+| Trim range, 8 samples a corner | at least 1.84 LSB each way (limit 1.25) | the same runs |
 | Whole-circuit ssb at tt with the calibration blocks at rest | 251.2 mV, -59.5 dBc, 51.5 dB, 3.387 mA | ``signoff sim signoff/iqmod.toml ssb --corner tt --samples 0``, extracted core |
 
 `make calibrate`, one whole calibration on transistors, has not been recorded (see the pending list).
