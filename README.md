@@ -133,7 +133,7 @@ calibration time, and the transistors' carrier with the model's trims (``trim``,
 The full sign-off of this design was started on a clean clone but had not finished when these figures
 were written, so the table gives the runs that had, one bench at one corner without mismatch unless it
 says otherwise. The whole-circuit runs were made before the detector's last change, which holds its
-nodes when it is disabled.
+nodes when it is disabled, and before the trim DAC's sources were made smaller for VBP's settling.
 
 | Figure | Value | Run |
 |---|---|---|
