@@ -93,7 +93,8 @@ cdecq DEC_Q 0 5f
 * It is unpowered in the transients, because its static nodes can stop a run on a time step too small.
 vloadp load_p 0 dc {load_cm} ac 1
 vloadn load_n 0 dc {load_cm}
-xload load_p load_n vdd_load 0 vdd_load 0 vdd_load 0 vdd_load 0 load_deci load_decq VBN vdd_load 0 carrier_sense
+eloadvbn load_vbn 0 VBN 0 {load_en}
+xload load_p load_n vdd_load 0 vdd_load 0 vdd_load 0 vdd_load 0 load_deci load_decq load_vbn vdd_load 0 carrier_sense
 
 .control
 set noaskquit
