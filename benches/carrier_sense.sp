@@ -3,6 +3,10 @@ Carrier sense decisions, input load, kick-back and supply
 * Keep device bypass off. It distorts sub-millivolt signals (see the buffer bench).
 .option bypass=0
 
+* A 1 TOhm shunt on every node: with SENSE_EN low the detector's floating nodes at ff_hot otherwise
+* stop a run on a time step too small
+.option rshunt=1e12
+
 .param fclk=800e6 edge=50p
 .param period={1/fclk}
 
