@@ -455,6 +455,45 @@ Calibration logic in every whole-circuit deck
    the calibrate bench simulates its gate netlist. The ssb record at tt over 30 ns went from 262 to 95
    CPU seconds (63 before the calibration).
 
+Integrator that only low-passed
+   The detector's first integrator, a 4/0.5 pair with short loads and no capacitor, leaked with about
+   4 ns, so 60% of the 63/64 alternation was left after its 20 ns window. A 16/2 pair, 16/4 loads and
+   100 fF give a leak time near 100 ns, which leaves 0.4% at tt.
+
+Static offset of current-storing loads
+   The integrator's loads store their own current during auto-zero, but their outputs still start a
+   few millivolts apart, more than the integrated signal. A preamplifier of gain 9 with output offset
+   storage capacitors removes it.
+
+Slow latch and short window
+   A 2 ns RC delay in the latch clock put DEC past 5 ns, and matched RC delays crossing their inverters
+   on opposite edges cut the window by 0.7 ns, leaving 12 to 15% of the alternation. Inverter delays
+   now set the order of freeze, reference release and input connection.
+
+Two equal RC sections in the detector filter
+   With two equal sections the slow pole sits at 2.6 times one section, and the first comparison read
+   25% high. A single pole of about 15 ns settles within the 80 ns of auto-zero.
+
+Mixer offset from LO kicks
+   LO_I and LO_IB cross apart at the divider, and the mismatched gate kicks on the chop-side nodes mix
+   down to 20 to 45 µV. A wider chop pair lowers it, at the cost of input load.
+
+Detector creep when disabled
+   The diode-connected loads crept up on the 0.8 pF hold capacitors and drew microamperes 40 ns after
+   the detector was disabled. Pull-ups on the hold and output nodes and a switch above the preamplifier
+   loads take it to leakage within about 20 ns.
+
+Detector bench carrier phase
+   After an operating point that did not converge, the divider sometimes started inverted, and one
+   sample's carrier landed 180° off. The bench now builds its carrier from ideal 400 MHz tanks on
+   LO_I and LO_Q.
+
+Detector latch late at ff_hot
+   At ff_hot the latch's inputs, on the common-mode tap at 0.66 V, leave DEC at 0.2 to 1.45 V 5 ns after
+   STROBE, although it is right by the DCLK edge that samples it. Inputs resting near VDD lose the pair's
+   gain, and one sample then decided against 7 to 9 mV. A reference near 0.9 to 1.0 V is not designed
+   yet, so the detector's rows at ff_hot stand on the pending list.
+
 Detector a quarter period behind the trims
    The detector first took LO_I and LO_Q for its I and Q mixers. The parameter deck at tt put the
    detector's axes 69° past the model's own, about 91° from the trim axes in all, because the LO
