@@ -23,6 +23,12 @@ CAL_DONE ◄┘
 
 ## Results
 
+The table below is from the sign-off of the design before the carrier calibration went in. With the
+calibration blocks in, a partial clean-clone run read the Q DAC's dynamic offset at 0.2577 mV in
+ss_cold sample 7 (row ±0.25 mV) and the bias lines' settling at 122 to 145 ns (row 50 ns), the second
+before the trim DAC's sources were made smaller. See the section on the carrier calibration and the
+pending list.
+
 The figures below come from one clean-clone `.ci/run` (`make test`, which runs `signoff run` on
 `signoff/mixer_core.toml`, `signoff/iqmod.toml` and `signoff/crossed.toml`). mixer_core (the four LO
 drivers and the switch quad) is simulated as its extracted layout in every bench that holds it. The
