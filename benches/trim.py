@@ -295,8 +295,7 @@ def plan(workdir):
     waves = spectrum.read_wrdata(os.path.join(workdir, "response.dat"))
     time = spectrum.column(waves, "time")
     output = spectrum.difference(waves, "outp", "outn")
-    level = float(os.environ["SIGNOFF_VDD"]) / 2
-    updates = spectrum.crossings(time, spectrum.column(waves, "v(dclk)"), level, rising=False)
+    updates = dac_updates(waves)
     (zero, wanted), (step, _), (step_q, _) = window_phasors(time, output, RESPONSE_WINDOWS)
     paths = path_figures(waves, updates)
 
@@ -347,11 +346,17 @@ def agreement_lsb(plan_figures, calibrated, moves):
     return abs(calibrated - applied - zero) / abs(gain_i * plan_figures["paths"]["i"]["lsb"])
 
 
+def dac_updates(waves):
+    """Instants at which the DAC cells take new codes, DCLK's falling crossings of half the supply."""
+    time = spectrum.column(waves, "time")
+    level = float(os.environ["SIGNOFF_VDD"]) / 2
+    return spectrum.crossings(time, spectrum.column(waves, "v(dclk)"), level, rising=False)
+
+
 def trim_moves(waves, plan_figures):
     """Mean level of each DAC pair in the calibrated record less the response record's, loaded volts."""
     time = spectrum.column(waves, "time")
-    level = float(os.environ["SIGNOFF_VDD"]) / 2
-    updates = spectrum.crossings(time, spectrum.column(waves, "v(dclk)"), level, rising=False)
+    updates = dac_updates(waves)
     moves = {}
     for path, (positive, negative) in (("i", spectrum.DAC_NODES[:2]), ("q", spectrum.DAC_NODES[2:])):
         levels = spectrum.settled_levels(time, spectrum.difference(waves, positive, negative), updates, *CHECK_WINDOW)
@@ -410,13 +415,13 @@ def main():
         if result.returncode != 0:
             raise spectrum.MeasureError("ngspice failed on session.sp, see session.log")
 
-        phasors = {}
+        records, phasors = {}, {}
         for name in ("stretch", "calibrated"):
-            waves = spectrum.read_wrdata(f"{name}.dat")
-            time = spectrum.column(waves, "time")
-            (phasors[name],) = window_phasors(time, spectrum.difference(waves, "outp", "outn"), [CHECK_WINDOW])
+            records[name] = spectrum.read_wrdata(f"{name}.dat")
+            time = spectrum.column(records[name], "time")
+            (phasors[name],) = window_phasors(time, spectrum.difference(records[name], "outp", "outn"), [CHECK_WINDOW])
         (stretch, stretch_wanted), (calibrated, calibrated_wanted) = phasors["stretch"], phasors["calibrated"]
-        moves = trim_moves(waves, figures)
+        moves = trim_moves(records["calibrated"], figures)
     except (spectrum.MeasureError, model_params.ParameterError, OSError, KeyError, ValueError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
