@@ -576,3 +576,12 @@ Logic state from the operating point
    The calibration's state flops would take whatever state the operating point leaves, so a plain
    record could start a calibration on its own. The ssb template now holds RST_N low through the
    operating point and releases it 250 ps before the first DCLK edge.
+
+Tie cells with a negative resistance
+   A clean-clone sign-off run stopped three ssb runs (tt sample 4 among them) with a time step too
+   small within 60 ps of the start, at gates fed by the held calibration's outputs. The kit's conb_1
+   netlist draws its tie as a 0.48 by 0.045 µm res_generic_po, whose mismatch term (12% over the
+   square root of W·L) is 82% a sigma, so about one draw in nine is a negative resistor; in sample 4
+   the enable's tie went negative and the node ran away to -8 V. The held calibration now ties its
+   outputs through plain 5 Ohm resistors, the cell's nominal value, and 27 starts (3 corners, nominal
+   and 8 samples, 0.3 ns each) run clean. The synthesised netlists hold no conb_1.
