@@ -585,3 +585,33 @@ Tie cells with a negative resistance
    the enable's tie went negative and the node ran away to -8 V. The held calibration now ties its
    outputs through plain 5 Ohm resistors, the cell's nominal value, and 27 starts (3 corners, nominal
    and 8 samples, 0.3 ns each) run clean. The synthesised netlists hold no conb_1.
+
+VBP and VBPC slow behind the trim DACs (second)
+   With the trim DACs' 0.42/3.8 sources, a clean-clone sign-off run still read VBP settled 59 to
+   68 ns and VBPC 64 to 71 ns (nominal at each corner, worst at ff_hot), against 50 ns. The trim
+   sources and cascodes add about a fifth to the main DACs' gate area on each line. Doubling the VBP
+   replica (104 µA) and the VBPC diode (26 µA) gave 44.1 and 47.7 ns at ff_hot
+   (``signoff sim signoff/iqmod.toml startup --corner ff_hot --samples 0``), short of the cut
+   expected from twice the gm. The record showed why: as VBP turns the DAC sources on, their rising
+   source nodes kick VBPC about 80 mV up through the cascodes' gate capacitance, and VBPC, with about
+   2 pF on a 26 µA diode, recovers with a time constant near 8 ns while VBP follows it. The VBPC diode
+   now carries 52 µA.
+
+Dynamic offset spread from the latch access devices (second)
+   A clean-clone sign-off run read the Q dynamic offset at 0.2577 mV in ss_cold sample 7 (row
+   ±0.25 mV), and 0.2675 mV after the trim DAC's change, the spread already recorded under "Dynamic
+   offset spread under mismatch". The latch access nfets are now 0.84/0.3 µm, the strength of
+   0.42/0.15 at four times the area, and the DCLKB inverter is twice as wide for their gate load.
+   The same eight ss_cold draws then read -0.149 to 0.040 mV on I and -0.064 to 0.092 mV on Q
+   (``signoff sim signoff/iqmod.toml ssb --corner ss_cold --samples 8``, with the bias change
+   above except its VBPC step).
+
+Model tone record unsettled at ss_cold
+   The model bench at ss_cold stopped with "the settled levels are not the codes they should hold":
+   one Q level of the parameter deck's tone record lay 0.55 LSB from the fit of levels against both
+   paths' codes (limit 0.5 LSB). At ss_cold the DAC nodes still move about 10 mV in the last 4 ns of
+   a slot, and a 4 ns window, 1.6 LO periods, also keeps part of the 400 MHz ripple. Each level of
+   the model's and the trim bench's tone records is now the mean over the last LO period before its
+   update (2.5 ns), which leaves a worst residual of 0.30 LSB in the same record and reads the Q
+   dynamic offset at -0.44 mV instead of -0.83 mV. The ssb bench's dynamic offset rows keep their
+   4 ns window.

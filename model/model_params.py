@@ -54,6 +54,10 @@ TONE_LINE_DELAY = 21.0e-9
 TONE_EDGE = 50e-12
 TONE_STOP = 105.5e-9
 TONE_WINDOW = (25.0e-9, 105.0e-9)
+# Each settled level is the mean over the last LO period before its update: one whole period holds
+# none of the 400 MHz ripple on the DAC nodes, and at ss_cold the nodes still move 10 mV in the
+# last 4 ns of a slot (design notes)
+TONE_SETTLED = 2.5e-9
 
 # Trim codes of the operating point that gives the trim steps, against mid-scale at zero trim
 TRIM_CODES = (16, 16)
@@ -221,16 +225,16 @@ def units_switched(code_list):
 
 
 def tone_path(time, value, updates, window):
-    """Loaded LSB, settled offset and dynamic offset of one DAC pair over one tone period.
+    """Settled levels and dynamic offset of one DAC pair over one tone period.
 
     The level before each update holds the code that the previous update set, the window's first
     level the tone's first code.
     """
     tone = np.array(codes.tone_codes(), dtype=float) - 63.5
-    levels = spectrum.settled_levels(time, value, updates, *window)
+    levels = spectrum.settled_levels(time, value, updates, *window, settled=TONE_SETTLED)
     if len(levels) != len(tone):
         raise ParameterError(f"{len(levels)} settled levels in a tone period of {len(tone)} codes")
-    return levels, spectrum.dynamic_offset(time, value, updates, *window)
+    return levels, spectrum.dynamic_offset(time, value, updates, *window, settled=TONE_SETTLED)
 
 
 def tone_fit(levels, held, other):

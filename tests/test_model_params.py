@@ -176,3 +176,26 @@ def test_circuit_detector_reads_the_carrier_phase_against_the_lo():
     del records[0][f"v(xdut.{model_params.DETECTOR_LO[1]})"]
     with pytest.raises(spectrum.MeasureError):
         model_params.circuit_detector(records, vdd)
+
+
+def test_tone_levels_take_one_whole_lo_period():
+    """A staircase of the tone's I codes at 7 mV a code, with a 5 mV ripple at 400 MHz and a 0.2 mV
+    step of offset held for 1 ns after each update: the levels are the codes and the dynamic offset
+    is the step's share of the period."""
+    import codes
+    tone = [code[0] - 63.5 for code in codes.tone_codes()]
+    start, stop = model_params.TONE_WINDOW
+    updates = np.array([start + 0.3125e-9 + n * model_params.TONE_PERIOD for n in range(9)])
+    # Each update falls on a point of the record, and the new code starts just after it
+    time = np.arange(0, 17600) * 6.25e-12
+    value = np.full_like(time, 7e-3 * tone[-1])
+    for n, update in enumerate(updates):
+        later = time > update + 1e-15
+        value[later] = 7e-3 * tone[n % len(tone)]
+        value[later & (time < update + 1e-9)] += 0.2e-3
+    value += 5e-3 * np.sin(2 * np.pi * LO * time)
+    levels, dynamic = model_params.tone_path(time, value, updates, (start, stop))
+    # The window's first level holds the code before the first update, the tone's last
+    expected = 7e-3 * np.roll(np.array(tone), 1)
+    assert np.max(np.abs(levels - expected)) < 0.02e-3
+    assert dynamic == pytest.approx(0.2e-3 * 1e-9 / model_params.TONE_PERIOD, abs=0.005e-3)

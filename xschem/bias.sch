@@ -49,35 +49,35 @@ C {devices/lab_pin.sym} 620 130 0 0 {name=l19 lab=VSS}
 C {devices/lab_pin.sym} 620 100 0 0 {name=l20 lab=VSS}
 T {VBN unit, shared definition} 640 140 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 900 100 0 0 {name=MN3 L=1 W=5.6 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 100 0 0 {name=MN3 L=1 W=11.2 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 70 0 0 {name=l21 lab=VBP}
 C {devices/lab_pin.sym} 880 100 0 0 {name=l22 lab=IREF}
 C {devices/lab_pin.sym} 920 130 0 0 {name=l23 lab=VSS}
 C {devices/lab_pin.sym} 920 100 0 0 {name=l24 lab=VSS}
-T {52 uA, VBP settling speed with the DAC gates} 940 140 0 0 0.2 0.2 {}
+T {104 uA, VBP settling speed with the DAC and trim gates} 940 140 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 900 -300 0 0 {name=MP3 L=1.2 W=20.8 nf=13 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 900 -300 0 0 {name=MP3 L=1.2 W=41.6 nf=26 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 -270 0 0 {name=l25 lab=ar}
 C {devices/lab_pin.sym} 880 -300 0 0 {name=l26 lab=VBP}
 C {devices/lab_pin.sym} 920 -330 0 0 {name=l27 lab=VDD}
 C {devices/lab_pin.sym} 920 -300 0 0 {name=l28 lab=VDD}
-T {13 DAC units at 52 uA, fingers as wide as the DAC's} 940 -260 0 0 0.2 0.2 {}
+T {26 DAC units at 104 uA, fingers as wide as the DAC's} 940 -260 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -100 0 0 {name=MP4 L=0.5 W=17.55 nf=13 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -100 0 0 {name=MP4 L=0.5 W=35.1 nf=26 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 920 -70 0 0 {name=l29 lab=VBP}
 C {devices/lab_pin.sym} 880 -100 0 0 {name=l30 lab=VBPC}
 C {devices/lab_pin.sym} 920 -130 0 0 {name=l31 lab=ar}
 C {devices/lab_pin.sym} 920 -100 0 0 {name=l32 lab=VDD}
-T {13 DAC cascode units} 940 -60 0 0 0.2 0.2 {}
+T {26 DAC cascode units} 940 -60 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 1200 100 0 0 {name=MN4 L=1 W=1.33 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 100 0 0 {name=MN4 L=1 W=5.32 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 70 0 0 {name=l33 lab=VBPC}
 C {devices/lab_pin.sym} 1180 100 0 0 {name=l34 lab=IREF}
 C {devices/lab_pin.sym} 1220 130 0 0 {name=l35 lab=VSS}
 C {devices/lab_pin.sym} 1220 100 0 0 {name=l36 lab=VSS}
-T {13 uA for VBPC, settling speed} 1240 140 0 0 0.2 0.2 {}
+T {52 uA for VBPC: the DAC cascodes' sources kick VBPC up as VBP turns them on, and the diode's gm sets the recovery} 1240 140 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -100 0 0 {name=MP5 L=1 W=8.47 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -100 0 0 {name=MP5 L=1 W=33.88 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -70 0 0 {name=l37 lab=VBPC}
 C {devices/lab_pin.sym} 1180 -100 0 0 {name=l38 lab=VBPC}
 C {devices/lab_pin.sym} 1220 -130 0 0 {name=l39 lab=VDD}
