@@ -359,7 +359,9 @@ def trim_moves(waves, plan_figures):
     updates = dac_updates(waves)
     moves = {}
     for path, (positive, negative) in (("i", spectrum.DAC_NODES[:2]), ("q", spectrum.DAC_NODES[2:])):
-        levels = spectrum.settled_levels(time, spectrum.difference(waves, positive, negative), updates, *CHECK_WINDOW)
+        # The same window as the response record's levels, so that the LO ripple drops out alike
+        levels = spectrum.settled_levels(time, spectrum.difference(waves, positive, negative), updates, *CHECK_WINDOW,
+                                         settled=model_params.TONE_SETTLED)
         moves[path] = float(np.mean(levels)) - plan_figures["paths"][path]["mean"]
     return moves
 

@@ -23,11 +23,29 @@ CAL_DONE ◄┘
 
 ## Results
 
-The table below is from the sign-off of the design before the carrier calibration went in. With the
-calibration blocks in, a partial clean-clone run read the Q DAC's dynamic offset at 0.2577 mV in
-ss_cold sample 7 (row ±0.25 mV) and the bias lines' settling at 122 to 145 ns (row 50 ns), the second
-before the trim DAC's sources were made smaller. See the section on the carrier calibration and the
-pending list.
+The table below is from the sign-off of the design before the carrier calibration went in. The
+clean-clone sign-off of the calibration's first cut failed on four counts. Each is fixed here and
+rerun one bench at one corner at a time, with the corner's 8 samples where the row has them (the
+design notes give each cause):
+
+- Three ssb runs stopped at the start with a time step too small: the kit's tie cell, which held the
+  idle calibration's outputs, draws a negative resistance in about one mismatch sample in nine. The
+  ties are plain resistors now, and 27 starts (3 corners, nominal and 8 samples) run clean.
+- VBP and VBPC settled in 59 to 71 ns (row 50 ns) behind the trim DACs' gates. With the VBP replica
+  and the VBPC diode strengthened (0.12 mA more), the nominal startup runs read VBP 42.4, 39.0 and
+  44.6 ns and VBPC 38.0, 34.8 and 40.5 ns at tt, ss_cold and ff_hot
+  (`signoff sim signoff/iqmod.toml startup --corner C --samples 0`, on the DAC before the next change).
+- The Q DAC's dynamic offset read 0.2577 mV in ss_cold sample 7 (row ±0.25 mV). With the DAC latch's
+  access devices four times the area, the ssb runs at 8 samples read -0.185 to 0.092 mV over the
+  three corners (`signoff sim signoff/iqmod.toml ssb --corner C --samples 8`).
+- The model bench stopped at ss_cold on its tone record's level check. Each level is now the mean over
+  the last whole LO period, and the bench meets its rows there (model against transistors 0.047 dB,
+  carrier excess 1.03 dB).
+
+The same ssb runs read image rejection at least 40.9 dB, wanted sideband at least 192.1 mV and supply
+current 3.488 mA at tt. The untrimmed carrier reads -44.53 dBc at worst (ff_hot sample 4), inside the
+-30 dBc row but 0.5 dB short of the -45 dBc margin goal, which stands on the pending list with the
+calibration's residual below it.
 
 The figures below come from one clean-clone `.ci/run` (`make test`, which runs `signoff run` on
 `signoff/mixer_core.toml`, `signoff/iqmod.toml` and `signoff/crossed.toml`). mixer_core (the four LO
@@ -108,13 +126,13 @@ image rejection in `make dclk-phase-crossed`.
 | Sum-node pole with the buffer as load | 0.72 to 1.35 GHz | 804 MHz | 1267 MHz | met, extracted core |
 | DAC reconstruction pole | 100 to 165 MHz | 104.1 MHz | 151.7 MHz | met, schematic |
 
-Every row of the specification is built and met. `make release` (`signoff run --release` on the three
+At the release before the carrier calibration, every row of the specification was built and met. `make release` (`signoff run --release` on the three
 configurations), run once on the commit before the LO-swap fault was aimed at its present row, ended
 `SIGNOFF PASS` on `signoff/mixer_core.toml` and `signoff/crossed.toml`. On `signoff/iqmod.toml` it ended
 `SIGNOFF OPEN` with exit status 0, because the buffer's own gain target stays unmet and carries `out_of_reach` with
 three recorded designs (best 0.857 at ff_hot, from a buffer that draws 0.56 mA more) while the
 whole-circuit sideband rows hold. signoff gives OPEN rather than PASS for a row out of reach, and fails
-a release on any open row without it. That row is the only one on the pending list, `signoff/pending`.
+a release on any open row without it. That row was then the only one on the pending list, `signoff/pending`.
 Four planted faults are caught: the Q LO phases swapped at the core (model_iq_phase_balance), VBP and
 VBPC swapped at the Q DAC (model_iq_gain_balance), a via left out of the core's layout (LVS) and an
 off-by-one thermometer decode (logic_bench). The documents in `doc/` give the Design review, the Design
