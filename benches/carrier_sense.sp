@@ -1,4 +1,4 @@
-Carrier sense decisions, input load, kick-back and supply
+Carrier sense decisions, kick-back and supply (the input load is the sense_load bench's)
 
 * Keep device bypass off. It distorts sub-millivolt signals (see the buffer bench).
 .option bypass=0
@@ -15,13 +15,12 @@ Carrier sense decisions, input load, kick-back and supply
 .param dclk_delay=0.3125n
 .param t0={dclk_delay+0.3n}
 
-* Detector enable, the replica's input level and the sum node's common mode
-.param sense_en=1 load_en=1 load_cm=0.84 sum_cm=0.25
+* Detector enable and the sum node's common mode
+.param sense_en=1 sum_cm=0.25
 
 * Supplies, the detector on its own
 vdd vdd 0 {vdd}
 vsense vdd_sense 0 {vdd}
-vload vdd_load 0 {vdd*load_en}
 
 * Clocks from their own sources through 50 Ohm, width half the period less one edge
 vclk clk_src 0 pulse(0 {vdd} 0 {edge} {edge} {period/2-edge} {period})
@@ -93,12 +92,6 @@ xsense OUTP OUTN LO_I LO_IB LO_Q LO_QB SENSE_EN CHOP AZ STROBE DEC_I DEC_Q VBN v
 cdeci DEC_I 0 5f
 cdecq DEC_Q 0 5f
 
-* Replica for the input load: enabled, LO held on the direct phase, inputs on the output's common mode.
-* It is unpowered in the transients, because its static nodes can stop a run on a time step too small.
-vloadp load_p 0 dc {load_cm} ac 1
-vloadn load_n 0 dc {load_cm}
-eloadvbn load_vbn 0 VBN 0 {load_en}
-xload load_p load_n vdd_load 0 vdd_load 0 vdd_load 0 vdd_load 0 load_deci load_decq load_vbn vdd_load 0 carrier_sense
 
 .control
 set noaskquit
@@ -110,24 +103,18 @@ reset
 op
 let out_cm = (v(outp) + v(outn))/2
 echo "out_cm_v = $&out_cm"
-set cm_text = "$&out_cm"
 
-* Buffer gain at 400 MHz, and the replica's input capacitance
-alterparam load_cm = $cm_text
-reset
+* Buffer gain at 400 MHz
 ac lin 1 400e6 400e6
 let gain = v(outp) - v(outn)
 let gain_mag = mag(gain)
 let gain_ph = ph(gain)
-let sense_load_ff = 1e15*imag(-i(vloadp))/w0
 echo "buffer_gain = $&gain_mag"
-echo "sense_load_ff = $&sense_load_ff"
 set gain_mag_text = "$&gain_mag"
 set gain_ph_text = "$&gain_ph"
 
 * Kick-back: carrier at the output with the detector enabled, no input carrier. The windows hold
 * 8 LO periods.
-alterparam load_en=0
 reset
 save v(outp) v(outn) v(lo_i) v(lo_q)
 tran 20p 30n

@@ -382,26 +382,38 @@ The sequence is as follows:
    codes pass again from the next DCLK rising edge. The trims hold until the next calibration or reset.
 
 A CAL edge during a calibration restarts it. RST_N clears both trims and CAL_DONE. CAL held high through
-reset counts as a rising edge when reset ends. The detector draws no current outside a calibration and
-loads each output by at most 10 fF.
+reset counts as a rising edge when reset ends. Outside a calibration the detector draws leakage only,
+17 to 18 nA at tt, 66 to 74 nA at ss_cold and 530 to 609 nA at ff_hot 20 ns after SENSE_EN falls, and
+it loads each output by 9.22 to 9.72 fF at 400 MHz (``carrier_sense`` and ``sense_load`` benches, 8
+samples at each corner, schematic). Enabled, it draws 53.8 to 74.1 µA and adds at most 32.1 µV of
+carrier at the output. Its decisions at 0.35 mV on each axis are wrong in 1 of 8 samples at tt, 1 at
+ss_cold and 3 at ff_hot, from the latch's own offset (see the open items).
 
-The trim DAC's rows hold at the three corners with 8 samples (``trim_dac`` bench, schematic): its mean
-step is 0.948 to 1.105 of LSB/16, its range at least 1.84 LSB each way, its smallest step 0.636 of
-LSB/16 (ff_hot), and at code zero under 0.06 nA reaches either DAC node. It draws about 17 µA at full
+The trim DAC's rows hold at the three corners with 8 samples (``signoff sim signoff/iqmod.toml
+trim_dac --corner C --samples 8``, schematic, on the present bias): its mean step is 0.948 to 1.108 of
+LSB/16, its range at least 1.84 LSB each way, its smallest step 0.637 of LSB/16 (ff_hot), and at code
+zero under 0.06 nA reaches either DAC node. It draws about 17 µA at full
 code and nothing at code zero.
 
 The model runs the whole calibration after the EVM record of each ``evm`` run, with each sample's
 parameters and with the comparators' offset at the carrier_sense row's decision level, the widest dead
 zone that the detector's row allows. At tt without mismatch the carrier with the full-scale tone reads
 -56.6 dBc before and -64.7 dBc after it (trims 0 and +2), and the calibration takes 388 DCLK periods
-from the CAL edge (``signoff sim signoff/iqmod.toml evm --corner tt --samples 0``). On transistors, the
+from the CAL edge (``signoff sim signoff/iqmod.toml evm --corner tt --samples 0``, on the design
+before the bias and DAC latch changes of the design notes' last entries). On the present design, with 8
+samples at ss_cold and at ff_hot (``signoff sim signoff/iqmod.toml evm --corner C --samples 8``), the
+untrimmed carrier reads -52.6 to -42.5 dBc and -52.0 to -43.3 dBc, and the calibrated carrier -71.0 to
+-59.1 dBc and -64.1 to -55.7 dBc, with trims from -6 to +6 and 388 DCLK periods in every sample. On transistors, the
 ``trim`` bench measures the untrimmed carrier, the path responses and the dynamic offsets in one
 whole-circuit record, runs the model's calibration on that chip and applies its trims in a second record
 of the same ngspice session. At tt without mismatch the untrimmed carrier reads -58.7 dBc, the model's
 trims are 0 and 0, the trimmed carrier reads -58.7 dBc, and the check record's untrimmed carrier agrees
-with the parameter record's within 0.0009 LSB (extracted core). The rows on these figures hold them at
-every corner, 8 samples from the model and 2 on transistors. Their sign-off values were not read in
-this issue's run.
+with the parameter record's within 0.0009 LSB (extracted core). On the present design without
+mismatch, ss_cold and ff_hot read -57.9 and -59.2 dBc untrimmed, trims 0 and 0 at both, and agreement
+within 0.0003 LSB once both records' levels take the same LO period (``trim --corner C --samples 0``,
+recomputed from its records after that change of window). The rows on these figures hold them at every
+corner, 8 samples from the model and 2 on transistors. Their sign-off values are read in the sign-off
+run, not here.
 
 One whole calibration on transistors, from CAL to CAL_DONE with the detector and the logic, has not
 been run (``make calibrate``).
@@ -421,9 +433,10 @@ amplitude and phase the held codes set. The ``model`` bench's records with stati
 pair stays on and the DAC voltages reach the output at baseband with no carrier. That case was not
 simulated.
 
-The bias lines settle within 1 mV 47.7 ns after VDD reaches 1.62 V at worst (VBPC at ff_hot,
-extracted, ``startup``). The same bench measures the wanted sideband from 80 ns after the start of a
-5 ns supply ramp, and reads 204.9 mV at worst (ff_hot).
+The bias lines settle within 1 mV 44.6 ns after VDD reaches 1.62 V at worst (VBP at ff_hot,
+``signoff sim signoff/iqmod.toml startup --corner ff_hot --samples 0``, extracted core, run before the
+DAC latch change, which adds no gate to the bias lines). The same bench measures the wanted sideband from 80 ns after the start of a
+5 ns supply ramp, and reads 203.8 mV at worst (ff_hot) in the same runs (250.9 mV at tt).
 
 Logic
 -----
@@ -441,7 +454,8 @@ on DCLK's falling edge, 5 ns after the codes are taken, whatever flop drives it.
 edges, which would otherwise leave a carrier that depends on the signal.
 
 The whole-circuit benches simulate iqmod_logic as the kit's transistors. In the decks in which no
-calibration runs, iqmod_calibration is held at its reset state by the kit's tie cells, with its three
+calibration runs, iqmod_calibration is held at its reset state by 5 Ohm ties to the rails (the kit's
+tie cell draws a negative resistance in some mismatch samples, see the design notes), with its three
 clock gates on DCLK and their enables low, because its flops never see a clock there. The calibrate
 bench simulates its whole gate netlist.
 
@@ -467,6 +481,13 @@ The buffer's own gain target at 412.5 MHz (0.9) reads 0.809 at ff_hot and 0.870 
 designs of out_buffer missed it (best 0.857 at ff_hot, drawing 0.56 mA more), so the row carries
 ``out_of_reach`` and stays on the pending list (``signoff/pending``). The whole-circuit sideband rows
 hold.
+
+The detector's decision row is not met: in 1 of 8 samples at tt, 1 at ss_cold and 3 at ff_hot the
+StrongARM latch, whose inputs rest near VDD, has more offset than the 3.6 mV or more that the
+preamplifier gives it, and decides against it. A latch reference near 0.9 V, or an offset store of the
+latch itself, is not yet designed, and the row stands on the pending list. The untrimmed carrier's
+margin goal of -45 dBc is missed by one mismatch sample (-44.53 dBc at worst, ff_hot sample 4), also
+on the pending list; the row itself is -30 dBc, and the calibration takes the carrier under -55 dBc.
 
 ``make calibrate``, one whole calibration on transistors, has not been recorded. A transistor run of the
 calibration's gate netlist alone stopped in ngspice with a time step too small about 100 ns into the

@@ -615,3 +615,31 @@ Model tone record unsettled at ss_cold
    update (2.5 ns), which leaves a worst residual of 0.30 LSB in the same record and reads the Q
    dynamic offset at -0.44 mV instead of -0.83 mV. The ssb bench's dynamic offset rows keep their
    4 ns window.
+
+Detector replica in the transient deck
+   The carrier_sense bench held an unpowered replica of the detector beside the real one, for the
+   input-load row's AC analysis. At ff_hot its floating nodes stopped the disabled-detector record
+   with a time step too small in 7 of 9 sign-off runs, even with a 1 TOhm shunt on every node, so the
+   input load, idle current and kick rows had no figure there. The replica now sits in a deck of its
+   own (sense_load: bias, buffer for the common mode, replica, one operating point and one AC point),
+   which reads 9.22 to 9.72 fF over 8 samples at each corner (row 10 fF).
+
+Floating tails in the disabled detector
+   With the replica gone, the ff_hot disabled-detector record still stopped with a time step too
+   small 3 ns after SENSE_EN fell, at the Q integrator pair, in 7 of 8 samples. With the detector
+   disabled, the integrator tails (ti, tq) and the preamplifier tails (ui, uq), with the open
+   preamplifier loads behind their on pairs, had no path to either rail. A 0.42/0.15 pfet now holds
+   each integrator tail at VDD (its pair then has no gate drive) and a 0.42/0.15 nfet each
+   preamplifier tail at VSS (its loads are open, so nothing flows). Every ff_hot run of the bench then
+   finished: idle current 530 to 609 nA (row -100 to 1000 nA), kick 0.6 to 22.4 µV (row 100 µV),
+   ``signoff sim signoff/iqmod.toml carrier_sense --corner ff_hot --samples 8``. The clamps sit last in
+   the cell, and the cell last in iqmod, so no other device's mismatch draw moves.
+
+Detector latch offset at ff_hot
+   With every ff_hot run finished, three of 8 samples still decide wrong, up to all four comparisons
+   of one sample: its latch inputs hold the right sign by 3.6 to 21 mV, and DEC_I and DEC_Q stay high
+   against -10 mV. The StrongARM's inputs rest near VDD, where its input pair has little gain, so the
+   minimum cross-coupled devices' mismatch sets the decision. A cross-coupled pair of 4/0.3 µm, four
+   times the area at the same strength, left ff_hot at three wrong samples, added one wrong decision
+   at ss_cold and a failed operating point at tt sample 4, and was taken back. The latch reference
+   near 0.9 to 1.0 V, or an offset store of the latch itself, is still to be designed.

@@ -139,6 +139,11 @@ it (5.8 with it), ``trim_dac`` 7 s a run, and ``carrier_sense`` about 3 to 5 CPU
 The largest shares are the ``trim`` bench's six sessions, the 25 ``ssb`` records and the 24
 ``carrier_sense`` runs. The aim is not met, and the cost table is to be remade from a finished run.
 
+The project's CI then ran the whole ``.ci/run`` on that submission and took 5,460 s (91 minutes) to its
+end, where it failed on rows (exit status 2); its spec check alone took 4,889 s. Its run folders were not
+kept, so no bench's share is read from it. The whole ``make test`` is thus about three times the
+30-minute aim.
+
 Recorded sweeps
 ---------------
 

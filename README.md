@@ -42,7 +42,7 @@ design notes give each cause):
   the last whole LO period, and the bench meets its rows there (model against transistors 0.047 dB,
   carrier excess 1.03 dB).
 
-The same ssb runs read image rejection at least 40.9 dB, wanted sideband at least 192.1 mV and supply
+The same ssb runs read image rejection at least 40.8 dB, wanted sideband at least 192.1 mV and supply
 current 3.488 mA at tt. The untrimmed carrier reads -44.53 dBc at worst (ff_hot sample 4), inside the
 -30 dBc row but 0.5 dB short of the -45 dBc margin goal, which stands on the pending list with the
 calibration's residual below it.
@@ -154,20 +154,24 @@ calibration and its check on transistors. The configuration holds their rows: th
 range, monotonicity and zero current, and the detector's decisions at 0.35 mV, input load, idle current
 and kick, at 8 samples a corner, the model's calibrated carrier (``evm``, 8 samples a corner) and
 calibration time, and the transistors' carrier with the model's trims (``trim``, 2 samples a corner).
-The full sign-off of this design was started on a clean clone but had not finished when these figures
-were written, so the table gives the runs that had, one bench at one corner without mismatch unless it
-says otherwise. The whole-circuit runs were made before the detector's last change, which holds its
-nodes when it is disabled, and before the trim DAC's sources were made smaller for VBP's settling.
+The figures below come from single-bench runs on the present design, each bench at one corner with that
+corner's samples (the run is named in each row); the clean-clone sign-off of the first cut failed on
+the counts listed under Results and was not rerun here.
 
 | Figure | Value | Run |
 |---|---|---|
-| Carrier with the tone before and after the model's calibration, tt | -56.6 dBc, -64.7 dBc (trims 0, +2) | ``signoff sim signoff/iqmod.toml evm --corner tt --samples 0``, model |
-| Calibration time | 388 DCLK periods (limit 2,000) | the same run, model |
-| Carrier with the tone before the calibration and with the model's trims, tt | -58.7 dBc, -58.7 dBc (trims 0, 0) | ``signoff sim signoff/iqmod.toml trim --corner tt --samples 0``, extracted core |
-| Untrimmed carrier, check record against parameter record | 0.0009 LSB (limit 0.03) | the same run |
-| Trim step against LSB/16, 8 samples a corner | 0.948 to 1.105 (limit 0.75 to 1.25) | ``trim_dac`` bench at each corner, schematic |
+| Carrier with the tone before and after the model's calibration, 8 samples, ss_cold | -52.6 to -42.5 dBc, then -71.0 to -59.1 dBc | ``signoff sim signoff/iqmod.toml evm --corner ss_cold --samples 8``, model |
+| The same, 8 samples, ff_hot | -52.0 to -43.3 dBc, then -64.1 to -55.7 dBc | ``evm --corner ff_hot --samples 8``, model |
+| Calibration time | 388 DCLK periods in every sample (limit 2,000) | the same runs, model |
+| Carrier with the tone and the model's trims on transistors, 2 samples a corner | -61.0 dBc (tt), -60.6 dBc (ss_cold), -62.8 dBc (ff_hot) at worst (limit -50, goal -55) | ``trim --corner C --samples 2``, extracted core |
+| Untrimmed carrier, check record against parameter record | at most 0.0072 LSB (limit 0.03) | the same runs |
+| Trim step against LSB/16, 8 samples a corner | 0.948 to 1.108 (limit 0.75 to 1.25) | ``trim_dac --corner C --samples 8``, schematic |
 | Trim range, 8 samples a corner | at least 1.84 LSB each way (limit 1.25) | the same runs |
-| Whole-circuit ssb at tt with the calibration blocks at rest | 251.2 mV, -59.5 dBc, 51.5 dB, 3.387 mA | ``signoff sim signoff/iqmod.toml ssb --corner tt --samples 0``, extracted core |
+| Detector input load at 400 MHz, 8 samples a corner | 9.22 to 9.72 fF (limit 10) | ``sense_load --corner C --samples 8``, schematic |
+| Detector decisions at 0.35 mV on each axis, 8 samples a corner | wrong in 1 (tt), 1 (ss_cold) and 3 (ff_hot) of 8 samples (limit 0 wrong); on the pending list | ``carrier_sense --corner C --samples 8``, schematic |
+| Detector idle current, 20 ns after SENSE_EN falls | 17 to 18 nA (tt), 66 to 74 nA (ss_cold), 530 to 609 nA (ff_hot) (limit -100 to 1,000 nA) | the same runs |
+| Carrier added by the enabled detector | at most 32.1 µV (limit 100 µV; the 30 µV aim is missed at tt and ss_cold) | the same runs |
+| Detector supply, enabled | 53.8 to 74.1 µA | the same runs |
 
 `make calibrate`, one whole calibration on transistors, has not been recorded (see the pending list).
 
