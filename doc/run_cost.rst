@@ -141,8 +141,10 @@ The largest shares are the ``trim`` bench's six sessions, the 25 ``ssb`` records
 
 The project's CI then ran the whole ``.ci/run`` on that submission and took 5,460 s (91 minutes) to its
 end, where it failed on rows (exit status 2); its spec check alone took 4,889 s. Its run folders were not
-kept, so no bench's share is read from it. The whole ``make test`` is thus about three times the
-30-minute aim.
+kept, so no bench's share is read from it. A clean-clone ``.ci/run`` with an empty HOME on commit 06eda31,
+with nothing else running, took 96 minutes from start to its last line (4,958 s in the iqmod spec
+check, 152 s in its faults, 354 s in the crossed configuration's spec check). The whole ``make test`` is
+thus about three times the 30-minute aim.
 
 Recorded sweeps
 ---------------

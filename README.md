@@ -155,8 +155,11 @@ range, monotonicity and zero current, and the detector's decisions at 0.35 mV, i
 and kick, at 8 samples a corner, the model's calibrated carrier (``evm``, 8 samples a corner) and
 calibration time, and the transistors' carrier with the model's trims (``trim``, 2 samples a corner).
 The figures below come from single-bench runs on the present design, each bench at one corner with that
-corner's samples (the run is named in each row); the clean-clone sign-off of the first cut failed on
-the counts listed under Results and was not rerun here.
+corner's samples (the run is named in each row). A clean-clone `.ci/run` with an empty HOME on commit
+06eda31, the design of these runs, then ended `SIGNOFF PASS` on `signoff/mixer_core.toml` and
+`signoff/crossed.toml` and `SIGNOFF OPEN` on `signoff/iqmod.toml`, where only the four items of the
+pending list failed, in 96 minutes; its figures differ from the table's by a few tenths of a dB where a
+row is read in both (transistor carrier with the model's trims -59.6 dBc at worst, ss_cold sample 1).
 
 | Figure | Value | Run |
 |---|---|---|
