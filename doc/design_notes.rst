@@ -643,3 +643,18 @@ Detector latch offset at ff_hot
    times the area at the same strength, left ff_hot at three wrong samples, added one wrong decision
    at ss_cold and a failed operating point at tt sample 4, and was taken back. The latch reference
    near 0.9 to 1.0 V, or an offset store of the latch itself, is still to be designed.
+
+Calibration lines unconnected in the logic's SPICE view
+   Synthesis ends iqmod_calibration with ``assign alternate[5:1] = {5{alternate[0]}}``, so six output
+   port bits share one net. The conversion of the gate netlist to SPICE gave each net one node name,
+   which the last port bit on it took, so only alternate5 reached its inverter and alternate0 to
+   alternate4 connected to nothing. They feed iqmod_logic's code override, and a calibration on
+   transistors registered 63 and 95 in place of 63 and 64, wrong in 3 of 6 periods at tt
+   (``logic_spice`` bench on the old view); the run's operating point also failed at a flop's internal
+   node. The logic testbench reads only the Verilog, and every whole-circuit deck holds the calibration
+   in its idle stand-in, so no bench had run this view. The conversion now names a shared net after its
+   first port bit, joins each other port bit to it through a 0 V source, and refuses a port bit tied to
+   a constant. The same bench then reads no wrong period of 6 at tt, ss_cold and ff_hot, and its
+   operating point converges. iqmod_logic's own view does not change, so no whole-circuit deck does.
+   The transistor calibration that stopped with a time step too small (see the pending list) ran on the
+   old view and has not been repeated.

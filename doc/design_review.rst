@@ -362,3 +362,9 @@ calibration is not built yet, so its findings stay open except where this releas
      - The transistor check runs at 2 samples a corner inside the ``trim`` bench's session, the model
        alone at 8. The whole run still exceeds the 30-minute aim (see Run cost).
      - The run-cost table and CI's own time.
+   * - Y6
+     - The logic's SPICE view left alternate0 to alternate4 unconnected, so calibrations on transistors
+       ran wrong codes.
+     - Minor
+     - The conversion joins port bits that share a net.
+     - Row cal_switch_codes (``logic_spice``), the conversion's unit tests and a planted fault.

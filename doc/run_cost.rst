@@ -146,6 +146,11 @@ with nothing else running, took 96 minutes from start to its last line (4,958 s 
 check, 152 s in its faults, 354 s in the crossed configuration's spec check). The whole ``make test`` is
 thus about three times the 30-minute aim.
 
+The ``logic_spice`` bench, the logic's SPICE view alone on transistors over 121 ns, took 65 to 76 s a
+run at the three corners in single-bench runs (``signoff sim signoff/iqmod.toml logic_spice --corner C``),
+with device bypass and a 100 ps maximum step. Its planted fault reruns it at the three corners, about
+70 s a run.
+
 Recorded sweeps
 ---------------
 

@@ -47,12 +47,21 @@ def convert(netlist, spice_path, top):
             label = name if len(net["bits"]) == 1 else f"{name}[{index}]"
             names.setdefault(bit, node_name(label) if not net.get("hide_name") else f"n{bit}")
 
+    # Each port bit is a node of its own. Where port bits share a net (an assign from one port to
+    # another), the net takes the first one's name and the others join it through a 0 V source.
     port_nodes = []
+    joins = []
     for name, port in module["ports"].items():
         width = len(port["bits"])
         for index, bit in enumerate(port["bits"]):
-            port_nodes.append(node_name(name if width == 1 else f"{name}[{index}]"))
-            names[bit] = port_nodes[-1]
+            label = name if width == 1 else f"{name}[{index}]"
+            if not isinstance(bit, int):
+                raise SystemExit(f"{top} port bit {label} is the constant {bit!r}, which no cell drives")
+            port_nodes.append(node_name(label))
+            if bit in names and names[bit] in port_nodes[:-1]:
+                joins.append(f"vjoin_{port_nodes[-1]} {port_nodes[-1]} {names[bit]} 0")
+            else:
+                names[bit] = port_nodes[-1]
 
     cells = module["cells"]
     # Kit cells come into the netlist as blackbox modules; other modules are the design's own
@@ -75,6 +84,7 @@ def convert(netlist, spice_path, top):
                 raise SystemExit(f"{cell['type']} pin {pin} has no single net")
             nodes.append(names[bits[0]])
         lines.append(f"xg{index} " + " ".join(nodes) + f" {cell['type']}")
+    lines += joins
     lines.append(f".ends {top}")
     return "\n".join(lines) + "\n"
 

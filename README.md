@@ -175,6 +175,7 @@ row is read in both (transistor carrier with the model's trims -59.6 dBc at wors
 | Detector idle current, 20 ns after SENSE_EN falls | 17 to 18 nA (tt), 66 to 74 nA (ss_cold), 530 to 609 nA (ff_hot) (limit -100 to 1,000 nA) | the same runs |
 | Carrier added by the enabled detector | at most 32.1 µV (limit 100 µV; the 30 µV aim is missed at tt and ss_cold) | the same runs |
 | Detector supply, enabled | 53.8 to 74.1 µA | the same runs |
+| Calibration periods whose switch lines hold a code other than 63 or 64, logic's SPICE view alone on transistors | 0 of 6 at tt, ss_cold and ff_hot (limit 0) | ``logic_spice --corner C`` |
 
 `make calibrate`, one whole calibration on transistors, has not been recorded (see the pending list).
 
@@ -228,5 +229,5 @@ The output is Re{(I + jQ)·e^(jωt)}, so I = cos and Q = sin put the wanted side
 | `benches/` | ngspice decks and the measurement scripts that read their waveforms |
 | `signoff/` | the sign-off configurations (iqmod, mixer_core, crossed), the locked limits and the pending list |
 | `scripts/` | logic synthesis and flow, gate-netlist conversion, the layout picture, the datasheet plots, the recorded sweeps and the design variants they run in project copies |
-| `tests/` | unit tests of the measurement code, and planted faults in `tests/faults/` |
+| `tests/` | unit tests of the measurement code and the gate netlist's SPICE conversion, their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
 | `doc/` | datasheet with its plots, design review, design notes, run cost and recorded runs |
