@@ -50,7 +50,7 @@ Ports
    * - RST_N
      - input
      - Asynchronous reset, active low. Sets the switch registers to mid-scale (code 64), both trims to
-       zero and CAL_DONE low.
+       zero and CAL_DONE low. Hold it low while VDD comes up, because the logic has no power-on reset.
    * - CAL
      - input
      - A rising edge, taken on DCLK, starts a carrier calibration. The pins' codes are ignored until
@@ -426,7 +426,9 @@ been run (``make calibrate``).
 Reset and clocks
 ----------------
 
-RST_N low sets every switch register to mid-scale (64) at once, so both DACs sit half an LSB above
+The logic has no power-on reset. Hold RST_N low while VDD comes up, because until a reset the trims and
+the calibration's state are undefined and a calibration can start by itself. RST_N low sets every
+switch register to mid-scale (64) at once, so both DACs sit half an LSB above
 zero. The output then carries a carrier of 2.9 mV at tt (3.3 mV at ss_cold, 2.4 mV at ff_hot, about
 -39 dBc of the full-scale sideband), read over the last 10 ns of the ``model`` bench's own 12.5 ns
 mid-scale record with the LO running. The logic testbench checks in Icarus that no switch line is unknown during and after reset,
@@ -441,7 +443,7 @@ simulated.
 The bias lines settle within 1 mV 44.6 ns after VDD reaches 1.62 V at worst (VBP at ff_hot,
 ``signoff sim signoff/iqmod.toml startup --corner ff_hot --samples 0``, extracted core, run before the
 DAC latch change, which adds no gate to the bias lines). The same bench measures the wanted sideband from 80 ns after the start of a
-5 ns supply ramp, and reads 203.8 mV at worst (ff_hot) in the same runs (250.9 mV at tt).
+5 ns supply ramp, with RST_N held low until 10 ns after the ramp, and reads 203.8 mV at worst (ff_hot) in the same runs (250.9 mV at tt).
 
 Logic
 -----

@@ -368,3 +368,9 @@ calibration is not built yet, so its findings stay open except where this releas
      - Minor
      - The conversion joins port bits that share a net.
      - Row cal_switch_codes (``logic_spice``), the conversion's unit tests and a planted fault.
+   * - Y7
+     - The port tables did not say to hold RST_N low through power-up, and the logic has no power-on
+       reset.
+     - Minor
+     - The README and the datasheet say so.
+     - The startup bench holds RST_N low until 10 ns after the ramp.

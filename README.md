@@ -206,7 +206,7 @@ does not carry `out_of_reach`.
 | VDD, VSS | supply | 1.62 to 1.98 V |
 | CLK, CLKB | input | complementary 800 MHz CMOS clock, 50 ± 0.25% duty cycle at the crossing |
 | DCLK | input | 100 MHz DAC clock, codes are taken on its rising edge and the DAC outputs change on its falling edge |
-| RST_N | input | resets the switch registers to mid-scale (64), both trims to zero and CAL_DONE to low |
+| RST_N | input | resets the switch registers to mid-scale (64), both trims to zero and CAL_DONE to low. Hold it low while VDD comes up, because the logic has no power-on reset. |
 | I0 to I6, Q0 to Q6 | input | offset-binary codes, c(t) = (2·code - 127)/127 of full scale |
 | CAL | input | a rising edge, taken on DCLK, starts a carrier calibration; the pins' codes are ignored until CAL_DONE |
 | CAL_DONE | output | high once the trim is found, low from a CAL edge or reset until then |
